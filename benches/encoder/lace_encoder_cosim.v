@@ -1,0 +1,17 @@
+`timescale 1ns / 1ps
+
+// one vector each way because vlnggen reorders the ports of a Verilator build
+// in = {clk, rst_n, therm[14:0]}
+module lace_encoder_cosim (
+    input  [16:0] in,
+    output [3:0]  out
+);
+
+    lace_encoder encoder (
+        .clk   (in[16]),
+        .rst_n (in[15]),
+        .therm (in[14:0]),
+        .code  (out)
+    );
+
+endmodule

@@ -1,0 +1,162 @@
+lace threshold offset of comparator 8
+.param period=10n
+vsupply vdd 0 {vdd}
+vrefp refp_source 0 1.45
+rrefp refp_source refp 10
+vrefn refn_source 0 0.95
+rrefn refn_source refn 10
+ibench vdd ibias 20u
+rbench vdd ibias 1meg
+vclk clk_source 0 pulse(0 {vdd} 5n 100p 100p {period/2-100p} {period})
+rclk clk_source clk 50
+rinp inp_source inp 100
+rinn inn_source inn 100
+
+* differential ramp from -40 mV to +40 mV, 2 mV a cycle
+vinp inp_source 0 pwl(0 1.18 40n 1.18 440n 1.22)
+vinn inn_source 0 pwl(0 1.22 40n 1.22 440n 1.18)
+
+* front end and clock
+xth inp inn track track_b hold_p hold_n vdd 0 lace_th
+xladder refp refn tap16 tap15 tap14 tap13 tap12 tap11 tap10 tap9 tap8 tap7 tap6 tap5 tap4 tap3 tap2 tap1 0 lace_ladder
+xbias ibias vbn vdd 0 lace_bias
+xclock clk track track_b strobe vdd 0 lace_clkgen
+
+* sixteen preamplifiers, each loaded by one gate as in the quantizer
+xpre1 hold_p hold_n tap1 tap16 p1 n1 vbn vdd 0 lace_preamp
+xpre2 hold_p hold_n tap2 tap15 p2 n2 vbn vdd 0 lace_preamp
+xpre3 hold_p hold_n tap3 tap14 p3 n3 vbn vdd 0 lace_preamp
+xpre4 hold_p hold_n tap4 tap13 p4 n4 vbn vdd 0 lace_preamp
+xpre5 hold_p hold_n tap5 tap12 p5 n5 vbn vdd 0 lace_preamp
+xpre6 hold_p hold_n tap6 tap11 p6 n6 vbn vdd 0 lace_preamp
+xpre7 hold_p hold_n tap7 tap10 p7 n7 vbn vdd 0 lace_preamp
+xpre8 hold_p hold_n tap8 tap9 p8 n8 vbn vdd 0 lace_preamp
+xpre9 hold_p hold_n tap9 tap8 p9 n9 vbn vdd 0 lace_preamp
+xpre10 hold_p hold_n tap10 tap7 p10 n10 vbn vdd 0 lace_preamp
+xpre11 hold_p hold_n tap11 tap6 p11 n11 vbn vdd 0 lace_preamp
+xpre12 hold_p hold_n tap12 tap5 p12 n12 vbn vdd 0 lace_preamp
+xpre13 hold_p hold_n tap13 tap4 p13 n13 vbn vdd 0 lace_preamp
+xpre14 hold_p hold_n tap14 tap3 p14 n14 vbn vdd 0 lace_preamp
+xpre15 hold_p hold_n tap15 tap2 p15 n15 vbn vdd 0 lace_preamp
+xpre16 hold_p hold_n tap16 tap1 p16 n16 vbn vdd 0 lace_preamp
+
+* interpolating pairs 7 to 9 with their comparators
+xinterp7 p7 n8 c7p c7n vbn vdd 0 lace_interp
+xinterp8 p8 n9 c8p c8n vbn vdd 0 lace_interp
+xinterp9 p9 n10 c9p c9n vbn vdd 0 lace_interp
+xcomparator8 c8p c8n strobe q8 qb8 vdd 0 lace_comparator
+
+* gates of the pairs left out, so every preamplifier output sees one
+xdummy_p1 0 p1 0 0 sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xdummy_n1 0 n1 0 0 sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xdummy_p2 0 p2 0 0 sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xdummy_n2 0 n2 0 0 sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xdummy_p3 0 p3 0 0 sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xdummy_n3 0 n3 0 0 sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xdummy_p4 0 p4 0 0 sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xdummy_n4 0 n4 0 0 sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xdummy_p5 0 p5 0 0 sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xdummy_n5 0 n5 0 0 sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xdummy_p6 0 p6 0 0 sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xdummy_n6 0 n6 0 0 sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xdummy_n7 0 n7 0 0 sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xdummy_p10 0 p10 0 0 sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xdummy_p11 0 p11 0 0 sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xdummy_n11 0 n11 0 0 sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xdummy_p12 0 p12 0 0 sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xdummy_n12 0 n12 0 0 sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xdummy_p13 0 p13 0 0 sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xdummy_n13 0 n13 0 0 sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xdummy_p14 0 p14 0 0 sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xdummy_n14 0 n14 0 0 sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xdummy_p15 0 p15 0 0 sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xdummy_n15 0 n15 0 0 sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xdummy_p16 0 p16 0 0 sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xdummy_n16 0 n16 0 0 sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* strobe gates of the other fourteen comparators
+* the clocked tail and the four precharge devices of lace_comparator, at their rest potentials
+.subckt strobe_load strobe vdd vss
+xtail vss strobe vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xprecharge1 vdd strobe vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xprecharge2 vdd strobe vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xprecharge3 vdd strobe vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xprecharge4 vdd strobe vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends
+xload1 strobe vdd 0 strobe_load
+xload2 strobe vdd 0 strobe_load
+xload3 strobe vdd 0 strobe_load
+xload4 strobe vdd 0 strobe_load
+xload5 strobe vdd 0 strobe_load
+xload6 strobe vdd 0 strobe_load
+xload7 strobe vdd 0 strobe_load
+xload8 strobe vdd 0 strobe_load
+xload9 strobe vdd 0 strobe_load
+xload10 strobe vdd 0 strobe_load
+xload11 strobe vdd 0 strobe_load
+xload12 strobe vdd 0 strobe_load
+xload13 strobe vdd 0 strobe_load
+xload14 strobe vdd 0 strobe_load
+
+* estimated wire loads as in the quantizer
+cw_hold_p hold_p 0 40f
+cw_hold_n hold_n 0 40f
+cw_strobe strobe 0 40f
+cw_track track 0 15f
+cw_track_b track_b 0 15f
+cw_vbn vbn 0 40f
+cw_tap1 tap1 0 10f
+cw_tap2 tap2 0 10f
+cw_tap3 tap3 0 10f
+cw_tap4 tap4 0 10f
+cw_tap5 tap5 0 10f
+cw_tap6 tap6 0 10f
+cw_tap7 tap7 0 10f
+cw_tap8 tap8 0 10f
+cw_tap9 tap9 0 10f
+cw_tap10 tap10 0 10f
+cw_tap11 tap11 0 10f
+cw_tap12 tap12 0 10f
+cw_tap13 tap13 0 10f
+cw_tap14 tap14 0 10f
+cw_tap15 tap15 0 10f
+cw_tap16 tap16 0 10f
+cw_p1 p1 0 3f
+cw_p2 p2 0 3f
+cw_p3 p3 0 3f
+cw_p4 p4 0 3f
+cw_p5 p5 0 3f
+cw_p6 p6 0 3f
+cw_p7 p7 0 3f
+cw_p8 p8 0 3f
+cw_p9 p9 0 3f
+cw_p10 p10 0 3f
+cw_p11 p11 0 3f
+cw_p12 p12 0 3f
+cw_p13 p13 0 3f
+cw_p14 p14 0 3f
+cw_p15 p15 0 3f
+cw_p16 p16 0 3f
+cw_n1 n1 0 3f
+cw_n2 n2 0 3f
+cw_n3 n3 0 3f
+cw_n4 n4 0 3f
+cw_n5 n5 0 3f
+cw_n6 n6 0 3f
+cw_n7 n7 0 3f
+cw_n8 n8 0 3f
+cw_n9 n9 0 3f
+cw_n10 n10 0 3f
+cw_n11 n11 0 3f
+cw_n12 n12 0 3f
+cw_n13 n13 0 3f
+cw_n14 n14 0 3f
+cw_n15 n15 0 3f
+cw_n16 n16 0 3f
+
+.save v(inp_source) v(inn_source) v(clk) v(q8) v(vdd)
+.tran 0.1n 460n 0 0.5n
+.control
+run
+wrdata offset.txt v(inp_source)-v(inn_source) v(clk) v(q8) v(vdd)
+.endc

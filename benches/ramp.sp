@@ -1,0 +1,15 @@
+lace ramp at 100 MS/s
+.param period=10n
+.include include/fixture.inc
+.include include/encoder.inc
+
+* differential ramp from -0.53 V to +0.53 V over 170 cycles, about ten cycles a code
+vinp inp_source 0 pwl(0 0.935 40n 0.935 1740n 1.465)
+vinn inn_source 0 pwl(0 1.465 40n 1.465 1740n 0.935)
+
+.save v(clk) v(rst_n) v(code3) v(code2) v(code1) v(code0)
+.tran 0.1n 1775n 0 0.5n
+.control
+run
+wrdata codes.txt v(clk) v(rst_n) v(code3) v(code2) v(code1) v(code0)
+.endc

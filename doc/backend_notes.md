@@ -1,0 +1,72 @@
+# Comparator, clock generator and track-and-hold
+
+These three blocks set the sampling instant, hold the input for the preamplifiers and resolve the interpolated zero crossings. Every size is taken from the project's gm/ID and delay tables at the slow corner (ss, -40 C, 1.62 V), and the reason is written beside each device in its cell. The figures below are from schematic simulation with junction areas and estimated wire loads, run by hand with `python3 -m lace.spice` on the block decks in benches/blocks.
+
+## lace_comparator
+
+The comparator is a precharged StrongARM followed by a NAND SR latch and one inverter per output. The input pair is nfet_01v8 at 4 um by 0.15 um. Its 0.6 um2 gives about 7 mV of threshold sigma, well inside its 15 mV budget, because the comparator offset is divided by both gain stages. At the input common mode of about vdd - 0.3 V the pair starts at 1.3 V of gate drive, where the ss table gives 195 uA/um and gm/ID of 2.6, so the clocked tail is made as wide as one input device (4 um) to avoid limiting the first integration phase. The cross-coupled latch is 2 um nfet_01v8 and 4 um pfet_01v8, the delay table's latch point with a time constant of 39 ps at 2 fF and 67 ps at 10 fF at ss. The four precharge devices are 1 um pfet_01v8, which restore their nodes in a small part of the 5 ns hold phase. The SR latch uses 1 um devices to keep the load on the regenerating nodes near 2 fF, and the output inverters (2 um and 4 um) drive 20 fF in 58 ps at ss.
+
+q rises about 0.1 ns later than it falls. A set passes through both NAND gates before q moves, while a reset passes through one.
+
+## lace_clkgen
+
+strobe is clk inverted three times: a 2 um input inverter, a 4 um stage and a 16 um stage, scaled at a fanout of about four from the delay table onto 15 comparator strobe gates plus 30 fF of estimated wiring. The track delay is two minimum inverters (0.42 um nfet, 0.84 um pfet) each loaded with a 26 fF cap_mim_m3_1, followed by two squaring inverters. A NAND of the undelayed clk_b and the delayed copy makes hold_early, which rises at once on the rising edge of clk and falls only after the delay. track is taken from hold_early through an always-on pass gate and an 8 um inverter, and track_b through a 4 um inverter and a 16 um inverter. The pass gate stands in for the extra inverter of the track_b path, which holds the skew between the two switch edges to within 25 ps at every corner.
+
+## lace_th
+
+Each side has a transmission gate of pfet_01v8_lvt (30 um by 0.35 um) and nfet_01v8_lvt (10 um by 0.15 um), half-size dummies of both types with their drain and source on the hold node, and a 16.5 um square cap_mim_m3_1 of about 0.55 pF. The sixteen preamplifier gates and the switch junctions bring the hold node to about 0.8 pF. At ss and the low end of the input (0.95 V) the nfet is off, so the pfet carries the signal alone. The ss table gives 11 uA/um and 0.24 V of saturation voltage at its effective gate drive of about 0.85 V, which is about 360 Ohm at 30 um and puts the time constant with the 100 Ohm source near the 0.6 ns target.
+
+The dummies cancel most of the channel charge, but not all of it, and the residue grows with the input level. The single-ended pedestal is 0.2 to 0.5 mV at the low end and 5 to 8 mV at the high end, and it is nearly equal on the two sides at mid scale. The differential result is a gain of 1.010 to 1.015, which the model takes from the tt run.
+
+## Measured figures
+
+Decision time runs from the falling edge of clk at 50% to q at half supply, through lace_clkgen, with 20 kOhm and 10 fF on each comparator input, fourteen further comparators on strobe and a lace_th on track and track_b. Each decision is started from the opposite full-scale decision (0.6 V at the comparator) and followed by one. The corners are those of the sign-off configuration unless stated: tt is 27 C and 1.8 V, ss is -40 C and 1.62 V with the high passive corner, ff is 85 C and 1.98 V with the low passive corner.
+
+| Figure | Corner | Value | Deck |
+|---|---|---|---|
+| decision time, 70 mV, q rising / falling | tt | 0.53 / 0.43 ns | backend_comparator |
+| decision time, 70 mV, q rising / falling | ss | 0.75 / 0.61 ns | backend_comparator |
+| decision time, 70 mV, q rising / falling | ss, 85 C | 0.73 / 0.59 ns | backend_comparator |
+| decision time, 70 mV, q rising / falling | ff | 0.41 / 0.34 ns | backend_comparator |
+| decision time, 70 mV, q rising / falling | ff, -40 C | 0.38 / 0.32 ns | backend_comparator |
+| decision time, 70 mV, q rising / falling | ff, 1.62 V | 0.54 / 0.44 ns | backend_comparator |
+| decision time, 10 mV, q rising / falling | tt | 0.57 / 0.48 ns | backend_comparator |
+| decision time, 10 mV, q rising / falling | ss | 0.85 / 0.71 ns | backend_comparator |
+| decision time, 10 mV, q rising / falling | ss, 85 C | 0.80 / 0.66 ns | backend_comparator |
+| decision time, 10 mV, q rising / falling | ff | 0.44 / 0.37 ns | backend_comparator |
+| decision time, 10 mV, q rising / falling | ff, -40 C | 0.41 / 0.34 ns | backend_comparator |
+| decision time, 10 mV, q rising / falling | ff, 1.62 V | 0.58 / 0.49 ns | backend_comparator |
+| track delay less slower 70 mV decision | tt / ss / ff | 0.34 / 0.72 / 0.19 ns | backend_comparator |
+| track delay less slower 70 mV decision | ss 85 C / ff -40 C / ff 1.62 V | 0.67 / 0.19 / 0.26 ns | backend_comparator |
+| peak differential kickback at the comparator input | tt / ss / ff | 19 / 21 / 16 mV | backend_comparator |
+| strobe delay from clk falling | tt / ss / ff | 0.19 / 0.26 / 0.15 ns | backend_clkgen |
+| strobe 20-80% rise | tt / ss / ff | 57 / 75 / 54 ps | backend_clkgen |
+| track delay from clk falling | tt / ss / ff | 0.86 / 1.47 / 0.60 ns | backend_clkgen |
+| track fall from clk rising | tt / ss / ff | 0.27 / 0.40 / 0.21 ns | backend_clkgen |
+| skew of track_b rise after track fall | tt / ss / ff | 16 / -19 / 25 ps | backend_clkgen |
+| supply power of clkgen, 15 comparators and lace_th | tt / ss / ff | 0.48 / 0.36 / 0.66 mW | backend_clkgen |
+| time from track rising to 1 mV of a 0.95 V final value | tt / ss / ff | 1.88 / 3.76 / 1.28 ns | backend_th |
+| margin from 1 mV settling to the sampling edge | tt / ss / ff | 2.54 / 0.15 / 3.35 ns | backend_th |
+| track time constant at the low end | tt / ss / ff | 0.30 / 0.62 / 0.20 ns | backend_th |
+| held error of the first sample after a full-scale step | tt / ss / ff | 0.0 / 0.75 / 0.0 mV | backend_th |
+| pedestal at 1.45 / 1.2 / 0.95 V | tt | 6.4 / 2.5 / 0.3 mV | backend_th |
+| pedestal at 1.45 / 1.2 / 0.95 V | ss | 5.1 / 2.0 / 0.2 mV | backend_th |
+| pedestal at 1.45 / 1.2 / 0.95 V | ff | 8.2 / 3.4 / 0.5 mV | backend_th |
+| differential gain | tt / ss / ff | 1.012 / 1.010 / 1.015 | backend_th |
+| comparator offset, seeds 1 to 6 | tt, 27 C, 1.62 V | 7.5, -11.5, -12.5, -0.5, -1.5, 8.5 mV (sigma 9.0 mV) | backend_offset |
+
+The offset deck ramps the comparator input by 1 mV per cycle through lace_clkgen with the model's mismatch switched on, so each value is resolved to 1 mV. Six draws give only a rough sigma. The 70 mV and 10 mV figures are at the comparator input and leave out its offset.
+
+## Open points
+
+- The decision ends at least 0.19 ns before tracking starts at every corner tried, but the fast corners have the least margin because the track delay shrinks with the inverters while the latch is already near its floor.
+- At ss the hold node reaches 1 mV of its final value only 0.15 ns before the sampling edge at 100 MS/s. The 150 MS/s stretch row leaves about 1.9 ns of tracking at ss, three time constants, which a slow ramp tolerates but a full-scale step does not.
+- The comparator puts about 20 mV of differential kickback on its own input through 20 kOhm. Its effect at the ladder taps, after the interpolating pair and the preamplifier, is for the kickback bench to show on the whole quantizer.
+- The supply figure in backend_clkgen includes the comparators and the track-and-hold, so it is an upper bound on the clock buffers alone.
+
+## Design failures
+
+| Failure | Cause | Fix |
+|---|---|---|
+| track delay of 1.41 ns at tt against about 0.85 ns | delay inverters loaded with 60 fF each | loads cut to 26 fF (3.6 um square cap_mim_m3_1), 0.86 ns at tt and 1.47 ns at ss |
+| track_b rose 55 ps after track fell at tt | the track_b path had a 2 um splitting inverter and a 12 um driver on the larger pfet gate load | 4 um splitter and 16 um driver, 16 ps at tt |

@@ -1,0 +1,83 @@
+# Front end
+
+The front end consists of the reference ladder, the bias mirror, sixteen preamplifiers and fifteen interpolating pairs. Every size was taken from the project's gm/ID tables at tt, ss and ff, and the reason for each size is written beside its device in the netlist. All figures below are from the schematic, with estimated wire loads and junction areas.
+
+## Ladder
+
+The ladder (lace_ladder) is 32 units of 31.25 Ohm between refn and refp, with only the odd nodes brought out as taps. A single sky130_fd_pr__res_high_po_5p73 strip has a head of about 59 Ohm, so one strip cannot make a unit. Each unit is four 125 Ohm strips in parallel at l = 0.92 um. The strips are separate instances because the kit model's mult parameter scales the mismatch of a strip but not its resistance. From the kit's head and body mismatch coefficients a unit has a sigma of about 0.65%, against the 0.9% allowed. Each tap carries a 3 fF estimated wire load.
+
+## Bias
+
+lace_bias takes the 20 uA bench current into a diode-connected nfet_01v8 of w = 14 um, l = 3 um. Every tail uses the same length and the same current density (1.47 uA/um in the tt table at l = 3 um, gm/ID of about 10), so the widths alone set the 20:25:30 ratio of diode, preamplifier tail and interpolating tail. The length of 3 um gives the tails their 50 um2 at this density. The chain testbench confirms the mirror ratios. A 5 kOhm res_high_po separates the diode from vbn, and an nfet_01v8_lvt gate of 100 um2 (about 0.9 pF) decouples vbn. The lvt device keeps the gate inverted at the lowest vbn (0.69 V at ff). The vdd port is not connected inside the cell.
+
+## Preamplifier
+
+lace_preamp has two nfet_01v8_lvt pairs. One compares inp with refp and the other compares inn with refn, and their drains are crossed so that the output is proportional to (inp - inn) - (refp - refn). At the preamplifier's own threshold each pair is balanced, which keeps gm at its peak there. The input devices are w = 12 um, l = 0.5 um (6 um2), at 1.04 uA/um and gm/ID of 19.5 at tt. Each pair has its own tail of w = 17.5 um, l = 3 um (52.5 um2). The loads are sky130_fd_pr__res_high_po_1p41 with l = 76.8 um (18 kOhm, 0.45 V at 25 uA).
+
+## Interpolating pair
+
+lace_interp is one nfet_01v8_lvt pair of w = 6 um, l = 0.5 um (gm/ID of 16.3 at 15 uA and tt) with a tail of w = 21 um, l = 3 um (63 um2) and two 20 kOhm loads of the same 1.41 um width as the preamplifier loads (l = 85.5 um, 0.3 V at 15 uA). The tail and loads are matched as closely as the preamplifier's, because the pair passes the common-mode difference of adjacent preamplifiers in full.
+
+## Testbenches
+
+Three decks in benches/blocks are run by hand with `python3 -m lace.spice DECK --corner CORNER`.
+
+| Deck | Circuit | Prints |
+|---|---|---|
+| frontend_ladder | ladder with 10 Ohm on refp and refn | ladder_ohm, end_drop_mv, tapK_mv, tap_error_max_mv |
+| frontend_chain | ladder, bias, 16 preamplifiers, 15 interpolating pairs, each pair loaded with a 2 um2 lvt gate (about 20 fF with its wiring), end outputs on dummy gates | tail currents and ratios, supply_ma, output common modes, gains and time constants of preamplifier 8 and pair 8, tail_margin_mv, input_vds_min_mv |
+| frontend_offset | 30 preamplifiers at taps 8 and 9 and 30 interpolating pairs, each instance with its own mismatch draw | offset sigma of both, sigma of the common-mode difference of two preamplifiers |
+
+The bench's 20 uA source has 1 MOhm across it, so the diode carries 20.9 to 21.3 uA and every tail runs about 5% above its nominal current.
+
+In the chain deck the gains are taken from narrow DC sweeps around each crossing. With the HSPICE compatibility mode that the kit needs, every DC point at which an interpolating pair is driven hard by a preamplifier falls back to gmin stepping, and a full-scale sweep of the chain takes about 6 minutes instead of seconds.
+
+## Results
+
+tail_margin_mv is the lowest drain-source voltage above saturation of the 32 preamplifier tails, with the input at 0.95 V on either side. input_vds_min_mv is the lowest drain-source voltage of the input devices of preamplifiers 1 and 16 at their own crossings. Gains are small-signal slopes at the crossing, and time constants come from the -3 dB frequency at a zero input.
+
+| Figure | Corner | Value | Deck |
+|---|---|---|---|
+| ladder resistance | tt | 999 Ohm | frontend_ladder |
+| ladder resistance | ss (res high) | 1112 Ohm | frontend_ladder |
+| ladder resistance | ff (res low) | 879 Ohm | frontend_ladder |
+| tap error from ideal division, no mismatch | tt, ss, ff | below 1 nV | frontend_ladder |
+| drop across each 10 Ohm source | tt | 4.9 mV | frontend_ladder |
+| bias diode current | tt / ss / ff | 21.07 / 20.85 / 21.28 uA | frontend_chain |
+| preamplifier tail, ratio to diode | tt / ss / ff | 26.17 uA, 1.242 / 25.77 uA, 1.236 / 26.52 uA, 1.246 | frontend_chain |
+| interpolating tail, ratio to diode | tt / ss / ff | 31.65 uA, 1.502 / 30.90 uA, 1.482 / 32.26 uA, 1.516 | frontend_chain |
+| supply current, bias included | tt / ss / ff | 1.339 / 1.316 / 1.358 mA | frontend_chain |
+| preamplifier gain | tt | 4.20 | frontend_chain |
+| preamplifier gain | ss | 5.03 | frontend_chain |
+| preamplifier gain | ff | 3.47 | frontend_chain |
+| preamplifier gain | tt, 1.62 V, 85 C | 3.84 | frontend_chain |
+| preamplifier gain | ff, 1.62 V, 85 C, res high | 4.29 | frontend_chain |
+| preamplifier output common mode | tt / ss / ff | 1.330 / 1.112 / 1.557 V | frontend_chain |
+| interpolating gain | tt | 4.90 | frontend_chain |
+| interpolating gain | ss | 5.97 | frontend_chain |
+| interpolating gain | ff | 4.05 | frontend_chain |
+| interpolating gain | tt, 1.62 V, 85 C | 4.50 | frontend_chain |
+| interpolating gain | ff, 1.62 V, 85 C, res high | 5.15 | frontend_chain |
+| interpolating output common mode | tt / ss / ff | 1.484 / 1.281 / 1.694 V | frontend_chain |
+| preamplifier time constant | tt / ss / ff | 0.79 / 0.85 / 0.69 ns | frontend_chain |
+| interpolating time constant | tt / ss / ff | 0.56 / 0.63 / 0.47 ns | frontend_chain |
+| tail_margin_mv | ss (1.62 V, -40 C) | 174 mV | frontend_chain |
+| tail_margin_mv | tt / ff | 196 / 216 mV | frontend_chain |
+| input_vds_min_mv | ff, 1.62 V, 85 C, res high | 243 mV | frontend_chain |
+| input_vds_min_mv | tt / ss / ff | 553 / 394 / 730 mV | frontend_chain |
+| preamplifier offset sigma | tt, seeds 1 to 3 (90 instances) | 5.47, 4.77, 4.02 mV, pooled 4.8 mV | frontend_offset |
+| interpolating offset sigma | tt, seeds 1 to 3 (90 instances) | 4.77, 3.83, 5.33 mV, pooled 4.7 mV | frontend_offset |
+| common-mode difference sigma of two preamplifiers | tt, seeds 1 to 3 | 2.2 mV at the pair, 0.52 mV at the input | frontend_offset |
+
+## Design failures
+
+Input devices of 4.5 um2 (w = 9 um) gave a preamplifier offset sigma of 6.3, 5.5 and 4.6 mV on seeds 1 to 3 at tt, pooled 5.5 mV against the 5.1 mV budget. The two pairs add in quadrature, so the kit's lvt mismatch predicts about 4.9 mV at this size, with no margin. The devices were widened to 12 um (6 um2), which gives a pooled 4.8 mV and raises the gain at ff to 3.47. The cost is a longer preamplifier time constant and more capacitance on the track-and-hold nodes.
+
+An interpolating input pair of w = 5 um gave a gain of 3.84 at ff, below the lower limit of 4. A width of 6 um lowers the current density and raises gm/ID, which gives 4.05.
+
+## Open points
+
+- The interpolating gain at ss, -40 C and 1.62 V with res_high_po high is 5.97, above the upper limit of 5.5. The gain is gm/ID times a fixed 0.3 V, and res_high_po alone spans about ±14% between its corners, so a fixed bias current cannot hold the gain inside a range of 4 to 5.5 at every corner. All 85 C cases lie between 4.05 and 5.15.
+- The time constants exceed the budgeted 0.65 ns and 0.4 ns. The load resistors add about 6 fF of their own capacitance at each output, and the preamplifier's larger input devices add drain and gate-drain capacitance. The margin for the 150 MS/s row must be confirmed on the decision and ramp benches.
+- The tails run about 5% high because of the 1 MOhm across the bias source, which brings the front end to 1.34 mA at tt against the budgeted 1.27 mA.
+- The block offset decks ran at tt only. The threshold offset at 1.62 V and both temperature ends comes from the offset bench of the whole chain.
