@@ -9,7 +9,7 @@ include rtl/encoder.mk
 all: build
 
 setup:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 
 build: encoder
 
@@ -25,6 +25,7 @@ test: setup build
 
 ramp: setup build
 	$(SIGNOFF) sim signoff/lace.toml ramp --corner tt
+	@cat build/signoff/lace.sim.ramp/spec/ramp/tt/post.log
 
 sim-%: setup build
 	$(SIGNOFF) sim signoff/lace.toml $* --corner $(or $(CORNER),tt)

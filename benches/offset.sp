@@ -1,16 +1,6 @@
 lace threshold offset of comparator 8
 .param period=10n
-vsupply vdd 0 {vdd}
-vrefp refp_source 0 1.45
-rrefp refp_source refp 10
-vrefn refn_source 0 0.95
-rrefn refn_source refn 10
-ibench vdd ibias 20u
-rbench vdd ibias 1meg
-vclk clk_source 0 pulse(0 {vdd} 5n 100p 100p {period/2-100p} {period})
-rclk clk_source clk 50
-rinp inp_source inp 100
-rinn inn_source inn 100
+.include include/sources.inc
 
 * differential ramp from -40 mV to +40 mV, 2 mV a cycle
 vinp inp_source 0 pwl(0 1.18 40n 1.18 440n 1.22)

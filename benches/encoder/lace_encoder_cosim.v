@@ -1,4 +1,6 @@
-`timescale 1ns / 1ps
+// a 1 ns precision lets ngspice step back by up to 1 ns after a rejected time point;
+// at 1 ps the Icarus shim reports a time reversal and the run is void.
+`timescale 1ns / 1ns
 
 // one vector each way because vlnggen reorders the ports of a Verilator build
 // in = {clk, rst_n, therm[14:0]}

@@ -25,20 +25,24 @@ then binary code with bubble suppression.
 ## Results
 
 Every figure below is from the schematic (transistor netlists with junction areas and estimated
-wire loads), simulated by `signoff` in the run named in the last column. No block is drawn yet.
+wire loads), simulated in the CI run of `signoff run signoff/lace.toml` at the sign-off corners:
+tt (1.8 V, 27 C), ss (1.62 V, -40 C, passives high) and ff (1.98 V, 85 C, passives low). No block
+is drawn yet, so no figure comes from an extracted layout.
 
-| Row | Limit | Figure | Where | Run |
-|---|---|---|---|---|
-| codes_typical | 0 missing codes | 0 | tt | `signoff sim signoff/lace.toml ramp --corner tt` |
-| decision_time | 2.5 ns | 0.41 to 0.53 ns | tt, -40 and 85 C | `signoff sim signoff/lace.toml decision --corner tt` |
-| offset_sigma | 6 mV | 5.17 mV (-40 C), 5.28 mV (85 C) | tt, 1.62 V, 30 samples | `signoff sim signoff/lace.toml offset --corner tt` |
-| kickback | 12 mV | 8.57 mV (tap 11) | tt | `signoff sim signoff/lace.toml kickback --corner tt` |
-| power | 5 mW | 3.11 mW | tt, 1.8 V, 100 MS/s | `signoff sim signoff/lace.toml power --corner tt` |
-| logic_bench | 0 failures | 0 of 4369 checked codes | Icarus | `bash benches/encoder/run.sh` |
-| logic_reset | 0 unknown bits | 0 | Icarus | `bash benches/encoder/run.sh` |
+| Row | Limit | Figure | Where |
+|---|---|---|---|
+| codes_typical | 0 missing codes | 0 | tt |
+| codes_corners | 0 missing codes | 0 at each corner | tt, ss, ff |
+| decision_time | 2.5 ns | 0.72 ns worst (0.30 ns best) | ss at -40 C, of every corner at -40 and 85 C |
+| offset_sigma | 6 mV | 4.54 mV at -40 C, 4.62 mV at 85 C | tt, 1.62 V, 30 samples each |
+| kickback | 12 mV | 10.55 mV at tap 11 (8.57 at tt, 8.66 at ff) | ss |
+| power | 5 mW | 3.11 mW | tt, 1.8 V, 100 MS/s |
+| logic_bench | 0 failures | 0 of 4369 checked codes | Icarus |
+| logic_reset | 0 unknown bits | 0 | Icarus |
+| codes_150 (stretch) | 0 missing codes | 0 at each corner | tt, ss, ff |
 
-The rows that are not met yet, and the parts not built yet, are listed in `signoff/pending`
-with what was run and what was seen.
+The rows that are not met yet (the model, the agreement bench and the encoder's flow), and the
+parts not built yet, are listed in `signoff/pending` with what was run and what was seen.
 
 ## Sign-off
 
@@ -72,15 +76,20 @@ prints `signoff/pending`.
 
 ## Benches
 
+The times are wall-clock times of one run at tt in the CI run, with eight runs sharing the
+machine's eight cores.
+
 | Bench | Circuit | Prints | Time at tt |
 |---|---|---|---|
-| ramp | lace_quantizer and the encoder in d_cosim, ramp from -0.53 to +0.53 V in 170 cycles at 100 MS/s | missing_codes | 12.8 min |
-| ramp150 | the same at 150 MS/s | missing_codes | not run at tt alone |
-| decision | lace_quantizer, 5 mV past threshold 8 between full-scale samples of the other sign, both polarities | time_ns, from the falling clock edge to therm7 at half supply | 1.9 min for both temperatures |
-| offset | track-and-hold, ladder, bias, clock generator, 16 preamplifiers, interpolating pairs 7 to 9 and comparator 8, ramp of 2 mV a cycle across +-40 mV | vos_mv | 37 s a sample |
-| kickback | lace_quantizer, full-scale steps both ways | peak_mv at each of the 16 taps | 1 min |
-| power | lace_quantizer and encoder, 2.3 MHz full-scale sine | power_mw from vdd, refp and refn, with the bias current drawn from vdd | 3.5 min |
+| ramp | lace_quantizer and the encoder in d_cosim, ramp from -0.53 to +0.53 V in 170 cycles at 100 MS/s | missing_codes | 15.2 min |
+| ramp150 | the same at 150 MS/s | missing_codes | 13.7 min |
+| decision | lace_quantizer, 5 mV past threshold 8 between full-scale samples of the other sign, both polarities | time_ns, from the falling clock edge to therm7 at half supply | 33 s a temperature |
+| offset | track-and-hold, ladder, bias, clock generator, 16 preamplifiers, interpolating pairs 7 to 9, comparator 8 and the strobe gates of the other fourteen comparators, ramp of 2 mV a cycle across +-40 mV | vos_mv | 43 s a sample |
+| kickback | lace_quantizer, full-scale steps both ways | peak_mv at each of the 16 taps | 29 s |
+| power | lace_quantizer and encoder, 2.3 MHz full-scale sine | power_mw from vdd, refp and refn, with the bias current drawn from vdd | 4.2 min |
 | encoder | Icarus testbench of lace_encoder against a reference model, and a reset test | failures, unknown_bits | 3 s |
+
+The whole CI run took 29 min on eight cores.
 
 Every bench feeds the inputs through 100 Ohm a side, the clock through 50 Ohm with 100 ps edges,
 the references through 10 Ohm and the bias current with 1 MOhm across it, and contains lace_bias

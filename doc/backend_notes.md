@@ -66,7 +66,4 @@ The offset deck ramps the comparator input by 1 mV per cycle through lace_clkgen
 
 ## Design failures
 
-| Failure | Cause | Fix |
-|---|---|---|
-| track delay of 1.41 ns at tt against about 0.85 ns | delay inverters loaded with 60 fF each | loads cut to 26 fF (3.6 um square cap_mim_m3_1), 0.86 ns at tt and 1.47 ns at ss |
-| track_b rose 55 ps after track fell at tt | the track_b path had a 2 um splitting inverter and a 12 um driver on the larger pfet gate load | 4 um splitter and 16 um driver, 16 ps at tt |
+The track delay and the skew between track and track_b each failed in the first cut. Both are described, with cause and fix, in the design failure notes.

@@ -71,9 +71,7 @@ tail_margin_mv is the lowest drain-source voltage above saturation of the 32 pre
 
 ## Design failures
 
-Input devices of 4.5 um2 (w = 9 um) gave a preamplifier offset sigma of 6.3, 5.5 and 4.6 mV on seeds 1 to 3 at tt, pooled 5.5 mV against the 5.1 mV budget. The two pairs add in quadrature, so the kit's lvt mismatch predicts about 4.9 mV at this size, with no margin. The devices were widened to 12 um (6 um2), which gives a pooled 4.8 mV and raises the gain at ff to 3.47. The cost is a longer preamplifier time constant and more capacitance on the track-and-hold nodes.
-
-An interpolating input pair of w = 5 um gave a gain of 3.84 at ff, below the lower limit of 4. A width of 6 um lowers the current density and raises gm/ID, which gives 4.05.
+The preamplifier offset and the interpolating gain at ff each failed in the first cut. Both are described, with cause and fix, in the design failure notes.
 
 ## Open points
 
