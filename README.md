@@ -81,15 +81,15 @@ machine's eight cores.
 
 | Bench | Circuit | Prints | Time at tt |
 |---|---|---|---|
-| ramp | lace_quantizer and the encoder in d_cosim, ramp from -0.53 to +0.53 V in 170 cycles at 100 MS/s | missing_codes | 15.2 min |
-| ramp150 | the same at 150 MS/s | missing_codes | 13.7 min |
-| decision | lace_quantizer, 5 mV past threshold 8 between full-scale samples of the other sign, both polarities | time_ns, from the falling clock edge to therm7 at half supply | 33 s a temperature |
-| offset | track-and-hold, ladder, bias, clock generator, 16 preamplifiers, interpolating pairs 7 to 9, comparator 8 and the strobe gates of the other fourteen comparators, ramp of 2 mV a cycle across +-40 mV | vos_mv | 43 s a sample |
-| kickback | lace_quantizer, full-scale steps both ways | peak_mv at each of the 16 taps | 29 s |
-| power | lace_quantizer and encoder, 2.3 MHz full-scale sine | power_mw from vdd, refp and refn, with the bias current drawn from vdd | 4.2 min |
+| ramp | lace_quantizer and the encoder in d_cosim, ramp from -0.53 to +0.53 V in 170 cycles at 100 MS/s | missing_codes | 16.0 min |
+| ramp150 | the same at 150 MS/s | missing_codes | 13.4 min |
+| decision | lace_quantizer, 5 mV past threshold 8 between full-scale samples of the other sign, both polarities | time_ns, from the falling clock edge to therm7 at half supply | 38 s a temperature |
+| offset | track-and-hold, ladder, bias, clock generator, 16 preamplifiers, interpolating pairs 7 to 9, comparator 8 and the strobe gates of the other fourteen comparators, ramp of 2 mV a cycle across +-40 mV | vos_mv | 42 s a sample |
+| kickback | lace_quantizer, full-scale steps both ways | peak_mv at each of the 16 taps | 37 s |
+| power | lace_quantizer and encoder, 2.3 MHz full-scale sine | power_mw from vdd, refp and refn, with the bias current drawn from vdd | 4.7 min |
 | encoder | Icarus testbench of lace_encoder against a reference model, and a reset test | failures, unknown_bits | 3 s |
 
-The whole CI run took 29 min on eight cores.
+The whole CI run (`.ci/run` on a clean clone) took 27 min on eight cores.
 
 Every bench feeds the inputs through 100 Ohm a side, the clock through 50 Ohm with 100 ps edges,
 the references through 10 Ohm and the bias current with 1 MOhm across it, and contains lace_bias
