@@ -91,7 +91,7 @@ machine's eight cores.
 
 The whole CI run (`.ci/run` on a clean clone) took 27 min on eight cores.
 
-Every bench feeds the inputs through 100 Ohm a side, the clock through 50 Ohm with 100 ps edges,
+Every transistor bench feeds the inputs through 100 Ohm a side, the clock through 50 Ohm with 100 ps edges,
 the references through 10 Ohm and the bias current with 1 MOhm across it, and contains lace_bias
 and lace_clkgen. The measurements that the project writes itself are in `lace/` with tests in
 `tests/`.
