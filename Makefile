@@ -4,14 +4,28 @@ export TMPDIR ?= /tmp
 
 include rtl/encoder.mk
 
-.PHONY: all setup build tables cases test ramp signoff sim-% clean
+.PHONY: all setup build layout pictures tables cases test ramp signoff sim-% clean
 
 all: build
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 
-build: encoder
+build: encoder layout
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_SCRIPTS := $(wildcard layout/*.tcl)
+LAYOUT_CELLS := $(filter-out write shapes,$(basename $(notdir $(LAYOUT_SCRIPTS))))
+
+layout: $(LAYOUT_CELLS:%=build/gds/%.gds)
+
+# each cell is drawn in a fresh folder, because magic would load a stale .mag of the same name
+build/gds/%.gds: $(LAYOUT_SCRIPTS)
+	@rm -rf build/gds/$*.work && mkdir -p build/gds/$*.work
+	cd build/gds/$*.work && LAYOUT_CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/write.tcl > magic.log 2>&1 \
+		|| { tail -20 magic.log; exit 1; }
+	test -s build/gds/$*.work/$*.gds
+	mv build/gds/$*.work/$*.gds $@
 
 tables:
 	$(PYTHON) -m lace.sizing
@@ -35,3 +49,9 @@ signoff: setup build
 
 clean:
 	rm -rf build
+
+# pictures of the drawn cells for the documents, from the built gds
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+pictures: build/gds/lace_slice.gds build/gds/lace_core.gds
+	$(KLAYOUT_PYTHON) layout/picture.py build/gds/lace_slice.gds doc/lace_slice.png 360
+	$(KLAYOUT_PYTHON) layout/picture.py build/gds/lace_core.gds doc/lace_core.png 900

@@ -65,14 +65,7 @@ xdummy_p16 0 p16 0 0 sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12
 xdummy_n16 0 n16 0 0 sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * strobe gates of the other fourteen comparators
-* the clocked tail and the four precharge devices of lace_comparator, at their rest potentials
-.subckt strobe_load strobe vdd vss
-xtail vss strobe vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xprecharge1 vdd strobe vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xprecharge2 vdd strobe vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xprecharge3 vdd strobe vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xprecharge4 vdd strobe vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-.ends
+.include include/strobe_load.inc
 xload1 strobe vdd 0 strobe_load
 xload2 strobe vdd 0 strobe_load
 xload3 strobe vdd 0 strobe_load
@@ -88,7 +81,8 @@ xload12 strobe vdd 0 strobe_load
 xload13 strobe vdd 0 strobe_load
 xload14 strobe vdd 0 strobe_load
 
-* estimated wire loads as in the quantizer
+* estimated wire loads as in the quantizer, with those of the drawn blocks, which this
+* schematic bench carries itself because only extraction gives them to the blocks
 cw_hold_p hold_p 0 40f
 cw_hold_n hold_n 0 40f
 cw_strobe strobe 0 40f
@@ -111,38 +105,90 @@ cw_tap13 tap13 0 10f
 cw_tap14 tap14 0 10f
 cw_tap15 tap15 0 10f
 cw_tap16 tap16 0 10f
-cw_p1 p1 0 3f
-cw_p2 p2 0 3f
-cw_p3 p3 0 3f
-cw_p4 p4 0 3f
-cw_p5 p5 0 3f
-cw_p6 p6 0 3f
-cw_p7 p7 0 3f
-cw_p8 p8 0 3f
-cw_p9 p9 0 3f
-cw_p10 p10 0 3f
-cw_p11 p11 0 3f
-cw_p12 p12 0 3f
-cw_p13 p13 0 3f
-cw_p14 p14 0 3f
-cw_p15 p15 0 3f
-cw_p16 p16 0 3f
-cw_n1 n1 0 3f
-cw_n2 n2 0 3f
-cw_n3 n3 0 3f
-cw_n4 n4 0 3f
-cw_n5 n5 0 3f
-cw_n6 n6 0 3f
-cw_n7 n7 0 3f
-cw_n8 n8 0 3f
-cw_n9 n9 0 3f
-cw_n10 n10 0 3f
-cw_n11 n11 0 3f
-cw_n12 n12 0 3f
-cw_n13 n13 0 3f
-cw_n14 n14 0 3f
-cw_n15 n15 0 3f
-cw_n16 n16 0 3f
+cw_p1 p1 0 8f
+cw_p2 p2 0 8f
+cw_p3 p3 0 8f
+cw_p4 p4 0 8f
+cw_p5 p5 0 8f
+cw_p6 p6 0 8f
+cw_p7 p7 0 8f
+cw_p8 p8 0 8f
+cw_p9 p9 0 8f
+cw_p10 p10 0 8f
+cw_p11 p11 0 8f
+cw_p12 p12 0 8f
+cw_p13 p13 0 8f
+cw_p14 p14 0 8f
+cw_p15 p15 0 8f
+cw_p16 p16 0 8f
+cw_n1 n1 0 8f
+cw_n2 n2 0 8f
+cw_n3 n3 0 8f
+cw_n4 n4 0 8f
+cw_n5 n5 0 8f
+cw_n6 n6 0 8f
+cw_n7 n7 0 8f
+cw_n8 n8 0 8f
+cw_n9 n9 0 8f
+cw_n10 n10 0 8f
+cw_n11 n11 0 8f
+cw_n12 n12 0 8f
+cw_n13 n13 0 8f
+cw_n14 n14 0 8f
+cw_n15 n15 0 8f
+cw_n16 n16 0 8f
+
+* inner nodes of the blocks
+cw_tail1_1 xpre1.tail1 0 2f
+cw_tail2_1 xpre1.tail2 0 2f
+cw_tail1_2 xpre2.tail1 0 2f
+cw_tail2_2 xpre2.tail2 0 2f
+cw_tail1_3 xpre3.tail1 0 2f
+cw_tail2_3 xpre3.tail2 0 2f
+cw_tail1_4 xpre4.tail1 0 2f
+cw_tail2_4 xpre4.tail2 0 2f
+cw_tail1_5 xpre5.tail1 0 2f
+cw_tail2_5 xpre5.tail2 0 2f
+cw_tail1_6 xpre6.tail1 0 2f
+cw_tail2_6 xpre6.tail2 0 2f
+cw_tail1_7 xpre7.tail1 0 2f
+cw_tail2_7 xpre7.tail2 0 2f
+cw_tail1_8 xpre8.tail1 0 2f
+cw_tail2_8 xpre8.tail2 0 2f
+cw_tail1_9 xpre9.tail1 0 2f
+cw_tail2_9 xpre9.tail2 0 2f
+cw_tail1_10 xpre10.tail1 0 2f
+cw_tail2_10 xpre10.tail2 0 2f
+cw_tail1_11 xpre11.tail1 0 2f
+cw_tail2_11 xpre11.tail2 0 2f
+cw_tail1_12 xpre12.tail1 0 2f
+cw_tail2_12 xpre12.tail2 0 2f
+cw_tail1_13 xpre13.tail1 0 2f
+cw_tail2_13 xpre13.tail2 0 2f
+cw_tail1_14 xpre14.tail1 0 2f
+cw_tail2_14 xpre14.tail2 0 2f
+cw_tail1_15 xpre15.tail1 0 2f
+cw_tail2_15 xpre15.tail2 0 2f
+cw_tail1_16 xpre16.tail1 0 2f
+cw_tail2_16 xpre16.tail2 0 2f
+cw_c7p c7p 0 5f
+cw_c7n c7n 0 5f
+cw_tail_i7 xinterp7.tail 0 2f
+cw_c8p c8p 0 5f
+cw_c8n c8n 0 5f
+cw_tail_i8 xinterp8.tail 0 2f
+cw_c9p c9p 0 5f
+cw_c9n c9n 0 5f
+cw_tail_i9 xinterp9.tail 0 2f
+* comparator 8, at its extracted wiring
+cw_latch_n xcomparator8.latch_n 0 6f
+cw_latch_p xcomparator8.latch_p 0 6f
+cw_drain_p xcomparator8.drain_p 0 3f
+cw_drain_n xcomparator8.drain_n 0 3f
+cw_held xcomparator8.held 0 4f
+cw_held_b xcomparator8.held_b 0 4f
+cw_q8 q8 0 2.5f
+cw_qb8 qb8 0 2.5f
 
 .save v(inp_source) v(inn_source) v(clk) v(q8) v(vdd)
 .tran 0.1n 460n 0 0.5n

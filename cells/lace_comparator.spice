@@ -7,7 +7,9 @@ xin_n drain_n inn common vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 
 
 * clocked tail
 * 195 ua/um at 1.3 v, so 4 um passes about 0.8 ma before the pair limits it, gmid ss
-xtail common strobe vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* drawn as two 2 um halves mirrored about the centre line, so the common node is symmetric
+xtail_l common strobe vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtail_r common strobe vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * regenerative latch
 * tau 39 ps at 2 um, 2 ff and 67 ps at 10 ff, delay table ss
@@ -40,13 +42,5 @@ xout_qn q held_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 xout_qp q held_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xout_qbn qb held vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xout_qbp qb held vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* estimated wire loads
-cw_latch_n latch_n vss 1f
-cw_latch_p latch_p vss 1f
-cw_held held vss 1f
-cw_held_b held_b vss 1f
-cw_q q vss 2f
-cw_qb qb vss 2f
 
 .ends lace_comparator

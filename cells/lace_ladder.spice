@@ -132,6 +132,26 @@ xr32_2 tap16 refp vss sky130_fd_pr__res_high_po_5p73 l=0.92
 xr32_3 tap16 refp vss sky130_fd_pr__res_high_po_5p73 l=0.92
 xr32_4 tap16 refp vss sky130_fd_pr__res_high_po_5p73 l=0.92
 
+* tap decoupling
+* a full-scale step kicks 2 to 6 fc into every tap within about 0.5 ns as tracking starts, which put 10.5 mv on tap 11 (256 ohm) at ss.
+* 0.3 pf a tap holds that to 4.6 mv, and the slowest ladder mode is then 0.73 ns at ss, which settles well within the 3.4 ns of tracking.
+xdecouple1 tap1 vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xdecouple2 tap2 vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xdecouple3 tap3 vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xdecouple4 tap4 vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xdecouple5 tap5 vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xdecouple6 tap6 vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xdecouple7 tap7 vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xdecouple8 tap8 vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xdecouple9 tap9 vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xdecouple10 tap10 vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xdecouple11 tap11 vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xdecouple12 tap12 vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xdecouple13 tap13 vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xdecouple14 tap14 vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xdecouple15 tap15 vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xdecouple16 tap16 vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+
 * estimated wire loads
 cw_tap1 tap1 vss 3f
 cw_tap2 tap2 vss 3f

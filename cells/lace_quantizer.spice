@@ -32,13 +32,14 @@ xdummy1 vss n1 vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=
 xdummy16 vss p16 vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * estimated wire loads
-* hold, strobe and vbn run the length of the array (about 320 um of metal 2), taps about 100 um on average
-cw_hold_p hold_p vss 40f
-cw_hold_n hold_n vss 40f
-cw_strobe strobe vss 40f
+* the extracted slices carry the buses across the array and join own to next by abutment, so
+* these are only the runs from the front-end blocks to the array edge (about 60 um of metal 3)
+cw_hold_p hold_p vss 10f
+cw_hold_n hold_n vss 10f
+cw_strobe strobe vss 10f
 cw_track track vss 15f
 cw_track_b track_b vss 15f
-cw_vbn vbn vss 40f
+cw_vbn vbn vss 10f
 cw_tap1 tap1 vss 10f
 cw_tap2 tap2 vss 10f
 cw_tap3 tap3 vss 10f
@@ -56,20 +57,10 @@ cw_tap14 tap14 vss 10f
 cw_tap15 tap15 vss 10f
 cw_tap16 tap16 vss 10f
 cw_n1 n1 vss 3f
-cw_n2 n2 vss 3f
-cw_n3 n3 vss 3f
-cw_n4 n4 vss 3f
-cw_n5 n5 vss 3f
-cw_n6 n6 vss 3f
-cw_n7 n7 vss 3f
-cw_n8 n8 vss 3f
-cw_n9 n9 vss 3f
-cw_n10 n10 vss 3f
-cw_n11 n11 vss 3f
-cw_n12 n12 vss 3f
-cw_n13 n13 vss 3f
-cw_n14 n14 vss 3f
-cw_n15 n15 vss 3f
-cw_n16 n16 vss 3f
-cw_p16 p16 vss 3f
+
+* end preamplifier, which stays a schematic and so carries its own wiring
+cw_n16 n16 vss 8f
+cw_p16 p16 vss 8f
+cw_tail1_16 xpre16.tail1 vss 2f
+cw_tail2_16 xpre16.tail2 vss 2f
 .ends
