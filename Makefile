@@ -1,8 +1,10 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 export TMPDIR ?= /tmp
+.DEFAULT_GOAL := all
 
 include rtl/encoder.mk
+include sweeps/crossings.mk
 
 .PHONY: all setup build layout pictures tables cases test ramp signoff sim-% clean
 
@@ -15,7 +17,7 @@ build: encoder layout
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_SCRIPTS := $(wildcard layout/*.tcl)
-LAYOUT_CELLS := $(filter-out write shapes,$(basename $(notdir $(LAYOUT_SCRIPTS))))
+LAYOUT_CELLS := $(filter-out write shapes loads,$(basename $(notdir $(LAYOUT_SCRIPTS))))
 
 layout: $(LAYOUT_CELLS:%=build/gds/%.gds)
 
@@ -46,12 +48,13 @@ sim-%: setup build
 
 signoff: setup build
 	$(SIGNOFF) run signoff/lace.toml
-
-clean:
-	rm -rf build
+	$(SIGNOFF) run signoff/lace_core.toml
 
 # pictures of the drawn cells for the documents, from the built gds
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 pictures: build/gds/lace_slice.gds build/gds/lace_core.gds
 	$(KLAYOUT_PYTHON) layout/picture.py build/gds/lace_slice.gds doc/lace_slice.png 360
 	$(KLAYOUT_PYTHON) layout/picture.py build/gds/lace_core.gds doc/lace_core.png 900
+
+clean:
+	rm -rf build

@@ -8,6 +8,8 @@ vinp inp_source 0 sin(1.2 0.25 2.3meg 0 0 0)
 vinn inn_source 0 sin(1.2 0.25 2.3meg 0 0 180)
 
 .save v(vdd) v(refp) v(refn) i(vsupply) i(vrefp) i(vrefn) v(refp_source) v(refn_source)
+* klu solves the extracted array about a fifth faster than the default sparse solver
+.option klu
 .tran 0.1n 450n 0 0.5n
 .control
 run

@@ -5,15 +5,16 @@ The sign-off corners pair slow devices with the cold end, the low supply and hig
 and fast devices with the hot end, the high supply and low passives. The crossings below
 take the other combinations that the supply range (1.62 to 1.98 V) and the temperature range
 (-40 to 85 C) allow. Each block's shortest testbench and the decision bench of the whole
-quantizer were run once at each crossing, outside CI. Every figure on this page is from the
-schematic (transistor netlists with junction areas and estimated wire loads).
+quantizer were run once at each crossing, outside CI. The block figures are from the
+schematic (transistor netlists with junction areas and estimated wire loads). The decision
+figures are from the whole quantizer with the extracted slice.
 
 ``make crossings`` runs them all. It fails if any run fails or if the decision bench misses
 one of its rows. Its rules are in ``sweeps/crossings.mk`` and its logs are written to
 ``build/crossings``. The block decks are run as ``python3 -m lace.spice
 benches/blocks/DECK.sp`` with the arguments below. The decision bench is run after every
-block deck as ``signoff sim CONFIG decision --schematic`` with the configuration and
-settings below, so the slice stays schematic once its layout exists.
+block deck as ``signoff sim CONFIG decision`` with the configuration and settings below,
+which simulates the extracted slice.
 ``sweeps/crossings.toml`` includes ``signoff/lace.toml`` and adds the two corners whose
 passives no sign-off corner has (``ss_res_low`` and ``ff_res_high``). Both ``lace.spice``
 and signoff set the kit's capacitor corner together with the resistor corner
@@ -54,11 +55,11 @@ a figure at the slow end next to the others.
 Whole quantizer
 ---------------
 
-Deck ``benches/decision.sp``. The rows are the specification's decision_time (at most 2.5 ns
-from the falling clk edge to therm7 at half supply, 5 mV past threshold 8) and
-decision_errors (no sample decided against its input while the source has already moved to
-full scale of the other sign). The specification holds decision time to the extracted slice,
-so these schematic figures do not close that row.
+Deck ``benches/decision.sp`` on ``lace_quantizer`` with fifteen extracted slices. Its rows are
+the specification's decision_time (at most 2.5 ns from the falling clk edge to therm7 at half
+supply, 5 mV past threshold 8) and the project's decision_errors (no sample decided against its input while
+the source has already moved to full scale of the other sign). The two times are those of the
+rising and the falling decision.
 
 .. list-table::
    :header-rows: 1
@@ -69,31 +70,31 @@ so these schematic figures do not close that row.
      - Wrong decisions
      - Result
    * - slow_cold
-     - 0.57, 0.71
+     - 0.74, 0.95
      - 0
      - pass
    * - fast_hot_low
-     - 0.43, 0.52
+     - 0.53, 0.67
      - 0
      - pass
    * - fast_hot_low_res_high
-     - 0.42, 0.49
+     - 0.52, 0.64
      - 0
      - pass
    * - fast_cold_high
-     - 0.29, 0.36
+     - 0.37, 0.46
      - 0
      - pass
    * - slow_hot_high
-     - 0.40, 0.49
+     - 0.52, 0.66
      - 0
      - pass
    * - slow_passives_low
-     - 0.57, 0.70
+     - 0.72, 0.91
      - 0
      - pass
    * - fast_passives_high
-     - 0.31, 0.38
+     - 0.40, 0.49
      - 0
      - pass
 
@@ -146,63 +147,76 @@ source goes into the model.
 lace_th
 -------
 
-Deck ``benches/blocks/backend_th.sp``. The budgets are a track time constant of 0.6 ns at
-the low end of the input, a hold node within 1 mV of its final value before the sampling
-edge (settle margin at or above 0), the first held sample after a full-scale step within
-1 mV of the settled one, and a differential gain within a few percent of 1.
+Deck ``benches/blocks/backend_th.sp``. Each hold node drives the sixteen preamplifiers on
+their ladder taps, with lace_ladder and lace_bias fed from the bench sources, one
+interpolating pair gate and 8 fF on every preamplifier output, and 40 fF of array wiring.
+The budgets are a track time constant of 0.6 ns at the low end of the input, a hold node
+within 1 mV of its final value before the sampling edge (settle margin at or above 0), the
+first held sample after a full-scale step within 1 mV of the settled one, and a differential
+gain within a few percent of 1. The first-sample error is given on hold_p and differentially.
+A negative margin means that the hold node reached 1 mV only in the following tracking
+phase. These figures are from the schematic.
 
 .. list-table::
    :header-rows: 1
-   :widths: 26 14 16 18 10 16
+   :widths: 20 9 11 13 13 9 25
 
    * - Crossing
      - Tau (ns)
      - Settle margin (ns)
-     - First-sample error (mV)
+     - First-sample error, hold_p (mV)
+     - First-sample error, differential (mV)
      - Gain
      - Result
    * - slow_cold
-     - 0.62
-     - 0.15
-     - 0.75
-     - 1.010
-     - tau over
+     - 0.86
+     - -7.17
+     - 3.90
+     - 21.35
+     - 1.006
+     - tau over, not settled, first sample over
    * - fast_hot_low
-     - 0.33
-     - 2.50
-     - 0.00
-     - 1.016
-     - pass
+     - 0.46
+     - 1.42
+     - -0.08
+     - 5.32
+     - 1.010
+     - first sample over
    * - fast_hot_low_res_high
-     - 0.38
-     - 2.05
-     - 0.01
+     - 0.51
+     - 1.20
+     - -4.36
+     - 7.76
+     - 1.008
+     - first sample over
+   * - fast_cold_high
+     - 0.21
+     - 2.60
+     - 0.12
+     - 0.30
      - 1.014
      - pass
-   * - fast_cold_high
-     - 0.17
-     - 3.54
-     - -0.12
-     - 1.016
-     - pass
    * - slow_hot_high
-     - 0.29
-     - 2.46
-     - 0.00
-     - 1.009
-     - pass
-   * - slow_passives_low
-     - 0.53
+     - 0.38
      - 0.97
-     - 0.20
-     - 1.011
-     - pass
+     - 1.33
+     - 5.44
+     - 1.007
+     - first sample over
+   * - slow_passives_low
+     - 0.71
+     - 0.11
+     - 1.38
+     - 2.14
+     - 1.010
+     - tau over, first sample over
    * - fast_passives_high
-     - 0.23
-     - 3.05
-     - 0.00
-     - 1.013
-     - pass
+     - 0.31
+     - 1.52
+     - 0.79
+     - 7.13
+     - 1.009
+     - first sample over
 
 lace_clkgen
 -----------
@@ -260,55 +274,67 @@ capacitors as well as the devices.
 lace_comparator
 ---------------
 
-Deck ``benches/blocks/backend_comparator.sp``. The decision time at the comparator input
-must stay within the 1.2 ns budget, and the comparator must decide 70 mV before tracking
-starts (margin above 0). Every decision was overturned by the following full-scale sample
-and the final state was correct at every crossing. The times are those of q rising, the
-slower edge.
+Deck ``benches/blocks/backend_comparator.sp``. Each comparator input is driven through the
+six res_high_po_1p41 segments of an interpolating pair's load, with the drain of one pair
+device and 8.0 fF of wiring, and the fourteen comparators on strobe are driven the same way.
+The decision time at the comparator input must stay within the 1.2 ns budget, and the
+comparator must decide 70 mV before tracking starts (margin above 0). Every decision was
+overturned by the following full-scale sample and the final state was correct at every
+crossing. The times are those of q rising, the slower edge. The kickback is the peak
+differential disturbance at the comparator input during the first 70 mV decision. These
+figures are from the schematic.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 18 18 16 18
+   :widths: 26 14 14 14 14 18
 
    * - Crossing
      - 10 mV (ns)
      - 70 mV (ns)
      - Margin (ns)
+     - Kickback (mV)
      - Result
    * - slow_cold
-     - 0.82
-     - 0.72
-     - 0.75
+     - 0.80
+     - 0.71
+     - 0.76
+     - 16.0
      - pass
    * - fast_hot_low
-     - 0.56
+     - 0.55
      - 0.51
-     - 0.28
+     - 0.29
+     - 14.4
      - pass
    * - fast_hot_low_res_high
-     - 0.56
+     - 0.55
      - 0.51
-     - 0.42
+     - 0.43
+     - 14.3
      - pass
    * - fast_cold_high
-     - 0.40
+     - 0.39
      - 0.37
      - 0.20
+     - 11.1
      - pass
    * - slow_hot_high
      - 0.55
      - 0.51
      - 0.49
+     - 14.6
      - pass
    * - slow_passives_low
-     - 0.82
-     - 0.72
-     - 0.51
+     - 0.80
+     - 0.71
+     - 0.52
+     - 16.0
      - pass
    * - fast_passives_high
      - 0.43
      - 0.40
      - 0.32
+     - 13.7
      - pass
 
 lace_bias, lace_preamp and lace_interp
@@ -393,7 +419,7 @@ Misses
 ------
 
 No block stops working at any crossing, and the decision bench meets both of its rows at all
-seven. Three block budgets are missed.
+seven. Five block budgets are missed.
 
 The interpolating gain is 3.91 at fast_hot_low, below 4, and 5.77 at slow_cold, above 5.5.
 The gain is gm/ID times a fixed tail current times the res_high_po load. The load moves by
@@ -402,10 +428,19 @@ ratio of 1.48 across the crossings against the 1.375 of the budget. No choice of
 load length fits both ends while the tail current is fixed. The upper miss also stands at
 the ss sign-off corner. Both stand as open points of the front end.
 
-The track time constant is 0.62 ns at slow_cold against 0.6 ns. This is the ss sign-off
-corner, where the pfet switch alone carries the low end of the input. The hold node still
-settles to 1 mV with 0.15 ns to spare and the first sample after a full-scale step is held
-within 0.75 mV.
+With the sixteen preamplifiers as its load the track-and-hold misses three budgets. The
+track time constant is 0.86 ns at slow_cold and 0.71 ns at slow_passives_low against 0.6 ns,
+and at slow_cold the hold node comes within 1 mV of its final value only in the following
+tracking phase. The first sample after a full-scale step is held more than 1 mV
+(differential) from the settled one at every crossing but fast_cold_high, by up to 21.35 mV
+at slow_cold. At full scale both pairs of every preamplifier steer their tail currents into
+one load, and that output falls to near the common source of the pair driven from the upper
+hold node, so its input device leaves saturation (about 20 mV from drain to source at
+slow_cold, against 0.43 V at fast_cold_high). Its channel capacitance then ties the
+hold node to an output that settles through the load resistor over several nanoseconds,
+both while tracking and after the switch opens. The low supply and the high passive corner
+make it worse, and fast_cold_high is the only crossing with both the high supply and the
+low passives.
 
 The preamplifier and interpolating time constants exceed 0.65 ns and 0.4 ns at four
 crossings, as they do at tt (0.69 ns and 0.47 ns). The load resistors add their own

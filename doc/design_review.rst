@@ -1,8 +1,9 @@
 Design review
 =============
 
-The plan was reviewed once before design work, against the specification alone. Each
-finding below was worked through a concrete case at the worst corner. None eases a limit.
+The plan was reviewed once before design work, against the specification alone, and the
+first cut on transistors was reviewed again before the core was drawn (findings 12 to 15).
+Each finding below was worked through a concrete case at the worst corner. None eases a limit.
 The last column names the bench, test or run that covers it. Where that run belongs to
 later work, the column says so and the part stands in ``signoff/pending``.
 
@@ -93,3 +94,39 @@ later work, the column says so and the part stands in ``signoff/pending``.
      - low
      - 6.25 mV a cycle, a resolution of 0.05 LSB against the 0.2 LSB row.
      - ``agreement`` bench, later work. The CI time is recorded in the README.
+   * - 12
+     - Kickback had the thinnest margin of any row: 10.55 mV at tap 11 at ss against the
+       12 mV limit and the 6 mV budget, with the largest kicks when tracking starts after a
+       full-scale step. Extraction adds coupling from the hold lines to the taps.
+     - high
+     - A 0.3 pF cap_mim_m3_1 on every tap, which gives 4.72 mV at ss on the schematic. The
+       drawn slice couples inp to refp and inn to refn alike (about 0.5 fF each). Every tap
+       is the refp of one slice and the refn of another, so it sees both hold lines
+       equally and their opposite steps cancel.
+     - ``kickback`` row on the extracted slice at every corner.
+   * - 13
+     - No bench showed that the track-and-hold holds while clk is high. With one switch on
+       the wrong phase the ramp and offset inputs move too slowly to notice, and a decision
+       bench that steps its source while tracking still passes. A 10 MHz full-scale sine
+       moves about 155 mV between the clk rise and the strobe.
+     - high
+     - The decision bench moves its source to full scale of the other sign 0.6 ns after
+       every clk rise and checks q at the following rise against the sample taken at the
+       rise (``decision_errors``, no wrong decision allowed).
+     - ``decision_errors`` row at every corner and both temperature ends, and the planted
+       fault ``th_switch_phase`` (positive pfet switch on track), which that row catches.
+   * - 14
+     - A track delay that also delays the fall of track would sample up to 1.6 ns after the
+       clk rise at ss and still pass every row.
+     - medium
+     - The same 0.6 ns step. track falls 0.40 ns after the clk rise at ss, so a sampling
+       instant later than the step reads the wrong sample.
+     - ``decision_errors`` row, and the ss crossings of the crossings document.
+   * - 15
+     - The planted bias fault reran the 5 min power bench, and extraction, the core's
+       configuration, the model and the flow all add to a CI run of 65 CPU-min.
+     - low
+     - The bias fault is aimed at the decision bench (``decision_errors``), whose runs take
+       about a minute. The README records the CI wall time and the sum of the simulation
+       times, so that a run on fewer cores can be estimated.
+     - CI time in the README.

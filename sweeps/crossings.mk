@@ -41,7 +41,7 @@ $(CROSSINGS_OUT)/%.log: $(wildcard benches/blocks/*.sp) $(wildcard cells/*.spice
 
 # the whole quantizer runs after every block deck
 $(CROSSINGS_OUT)/decision.%.log: benches/decision.sp $(wildcard benches/include/*.inc) $(wildcard cells/*.spice) \
-		signoff/lace.toml sweeps/crossings.toml sweeps/crossings.mk | $(CROSSING_BLOCK_RUNS)
+		build/gds/lace_slice.gds signoff/lace.toml sweeps/crossings.toml sweeps/crossings.mk | $(CROSSING_BLOCK_RUNS)
 	@mkdir -p $(@D)
-	$(SIGNOFF) sim $(DECISION_$*) decision --schematic --out $(CROSSINGS_OUT)/decision.$* > $@.part 2>&1 || { cat $@.part; exit 1; }
+	$(SIGNOFF) sim $(DECISION_$*) decision --out $(CROSSINGS_OUT)/decision.$* > $@.part 2>&1 || { cat $@.part; exit 1; }
 	mv $@.part $@

@@ -12,199 +12,65 @@ rinp inp_source inp 100
 rinn inn_source inn 100
 xth inp inn track track_b hold_p hold_n vdd 0 lace_th
 
-* sixteen preamplifier pairs on each hold node, 25 ua tails and 18 kohm loads
-vtap_p1 tap_p1 0 0.96562
-xload_p1a drain_p1a hold_p tail_p1 0 sky130_fd_pr__nfet_01v8_lvt w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xload_p1b drain_p1b tap_p1 tail_p1 0 sky130_fd_pr__nfet_01v8_lvt w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
-rload_p1a vdd drain_p1a 18k
-rload_p1b vdd drain_p1b 18k
-itail_p1 tail_p1 0 25u
-vtap_n1 tap_n1 0 1.43437
-xload_n1a drain_n1a hold_n tail_n1 0 sky130_fd_pr__nfet_01v8_lvt w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xload_n1b drain_n1b tap_n1 tail_n1 0 sky130_fd_pr__nfet_01v8_lvt w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
-rload_n1a vdd drain_n1a 18k
-rload_n1b vdd drain_n1b 18k
-itail_n1 tail_n1 0 25u
-vtap_p2 tap_p2 0 0.99687
-xload_p2a drain_p2a hold_p tail_p2 0 sky130_fd_pr__nfet_01v8_lvt w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xload_p2b drain_p2b tap_p2 tail_p2 0 sky130_fd_pr__nfet_01v8_lvt w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
-rload_p2a vdd drain_p2a 18k
-rload_p2b vdd drain_p2b 18k
-itail_p2 tail_p2 0 25u
-vtap_n2 tap_n2 0 1.40312
-xload_n2a drain_n2a hold_n tail_n2 0 sky130_fd_pr__nfet_01v8_lvt w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xload_n2b drain_n2b tap_n2 tail_n2 0 sky130_fd_pr__nfet_01v8_lvt w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
-rload_n2a vdd drain_n2a 18k
-rload_n2b vdd drain_n2b 18k
-itail_n2 tail_n2 0 25u
-vtap_p3 tap_p3 0 1.02812
-xload_p3a drain_p3a hold_p tail_p3 0 sky130_fd_pr__nfet_01v8_lvt w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xload_p3b drain_p3b tap_p3 tail_p3 0 sky130_fd_pr__nfet_01v8_lvt w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
-rload_p3a vdd drain_p3a 18k
-rload_p3b vdd drain_p3b 18k
-itail_p3 tail_p3 0 25u
-vtap_n3 tap_n3 0 1.37187
-xload_n3a drain_n3a hold_n tail_n3 0 sky130_fd_pr__nfet_01v8_lvt w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xload_n3b drain_n3b tap_n3 tail_n3 0 sky130_fd_pr__nfet_01v8_lvt w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
-rload_n3a vdd drain_n3a 18k
-rload_n3b vdd drain_n3b 18k
-itail_n3 tail_n3 0 25u
-vtap_p4 tap_p4 0 1.05937
-xload_p4a drain_p4a hold_p tail_p4 0 sky130_fd_pr__nfet_01v8_lvt w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xload_p4b drain_p4b tap_p4 tail_p4 0 sky130_fd_pr__nfet_01v8_lvt w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
-rload_p4a vdd drain_p4a 18k
-rload_p4b vdd drain_p4b 18k
-itail_p4 tail_p4 0 25u
-vtap_n4 tap_n4 0 1.34062
-xload_n4a drain_n4a hold_n tail_n4 0 sky130_fd_pr__nfet_01v8_lvt w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xload_n4b drain_n4b tap_n4 tail_n4 0 sky130_fd_pr__nfet_01v8_lvt w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
-rload_n4a vdd drain_n4a 18k
-rload_n4b vdd drain_n4b 18k
-itail_n4 tail_n4 0 25u
-vtap_p5 tap_p5 0 1.09062
-xload_p5a drain_p5a hold_p tail_p5 0 sky130_fd_pr__nfet_01v8_lvt w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xload_p5b drain_p5b tap_p5 tail_p5 0 sky130_fd_pr__nfet_01v8_lvt w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
-rload_p5a vdd drain_p5a 18k
-rload_p5b vdd drain_p5b 18k
-itail_p5 tail_p5 0 25u
-vtap_n5 tap_n5 0 1.30937
-xload_n5a drain_n5a hold_n tail_n5 0 sky130_fd_pr__nfet_01v8_lvt w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xload_n5b drain_n5b tap_n5 tail_n5 0 sky130_fd_pr__nfet_01v8_lvt w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
-rload_n5a vdd drain_n5a 18k
-rload_n5b vdd drain_n5b 18k
-itail_n5 tail_n5 0 25u
-vtap_p6 tap_p6 0 1.12187
-xload_p6a drain_p6a hold_p tail_p6 0 sky130_fd_pr__nfet_01v8_lvt w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xload_p6b drain_p6b tap_p6 tail_p6 0 sky130_fd_pr__nfet_01v8_lvt w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
-rload_p6a vdd drain_p6a 18k
-rload_p6b vdd drain_p6b 18k
-itail_p6 tail_p6 0 25u
-vtap_n6 tap_n6 0 1.27812
-xload_n6a drain_n6a hold_n tail_n6 0 sky130_fd_pr__nfet_01v8_lvt w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xload_n6b drain_n6b tap_n6 tail_n6 0 sky130_fd_pr__nfet_01v8_lvt w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
-rload_n6a vdd drain_n6a 18k
-rload_n6b vdd drain_n6b 18k
-itail_n6 tail_n6 0 25u
-vtap_p7 tap_p7 0 1.15312
-xload_p7a drain_p7a hold_p tail_p7 0 sky130_fd_pr__nfet_01v8_lvt w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xload_p7b drain_p7b tap_p7 tail_p7 0 sky130_fd_pr__nfet_01v8_lvt w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
-rload_p7a vdd drain_p7a 18k
-rload_p7b vdd drain_p7b 18k
-itail_p7 tail_p7 0 25u
-vtap_n7 tap_n7 0 1.24687
-xload_n7a drain_n7a hold_n tail_n7 0 sky130_fd_pr__nfet_01v8_lvt w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xload_n7b drain_n7b tap_n7 tail_n7 0 sky130_fd_pr__nfet_01v8_lvt w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
-rload_n7a vdd drain_n7a 18k
-rload_n7b vdd drain_n7b 18k
-itail_n7 tail_n7 0 25u
-vtap_p8 tap_p8 0 1.18437
-xload_p8a drain_p8a hold_p tail_p8 0 sky130_fd_pr__nfet_01v8_lvt w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xload_p8b drain_p8b tap_p8 tail_p8 0 sky130_fd_pr__nfet_01v8_lvt w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
-rload_p8a vdd drain_p8a 18k
-rload_p8b vdd drain_p8b 18k
-itail_p8 tail_p8 0 25u
-vtap_n8 tap_n8 0 1.21562
-xload_n8a drain_n8a hold_n tail_n8 0 sky130_fd_pr__nfet_01v8_lvt w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xload_n8b drain_n8b tap_n8 tail_n8 0 sky130_fd_pr__nfet_01v8_lvt w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
-rload_n8a vdd drain_n8a 18k
-rload_n8b vdd drain_n8b 18k
-itail_n8 tail_n8 0 25u
-vtap_p9 tap_p9 0 1.21562
-xload_p9a drain_p9a hold_p tail_p9 0 sky130_fd_pr__nfet_01v8_lvt w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xload_p9b drain_p9b tap_p9 tail_p9 0 sky130_fd_pr__nfet_01v8_lvt w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
-rload_p9a vdd drain_p9a 18k
-rload_p9b vdd drain_p9b 18k
-itail_p9 tail_p9 0 25u
-vtap_n9 tap_n9 0 1.18437
-xload_n9a drain_n9a hold_n tail_n9 0 sky130_fd_pr__nfet_01v8_lvt w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xload_n9b drain_n9b tap_n9 tail_n9 0 sky130_fd_pr__nfet_01v8_lvt w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
-rload_n9a vdd drain_n9a 18k
-rload_n9b vdd drain_n9b 18k
-itail_n9 tail_n9 0 25u
-vtap_p10 tap_p10 0 1.24687
-xload_p10a drain_p10a hold_p tail_p10 0 sky130_fd_pr__nfet_01v8_lvt w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xload_p10b drain_p10b tap_p10 tail_p10 0 sky130_fd_pr__nfet_01v8_lvt w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
-rload_p10a vdd drain_p10a 18k
-rload_p10b vdd drain_p10b 18k
-itail_p10 tail_p10 0 25u
-vtap_n10 tap_n10 0 1.15312
-xload_n10a drain_n10a hold_n tail_n10 0 sky130_fd_pr__nfet_01v8_lvt w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xload_n10b drain_n10b tap_n10 tail_n10 0 sky130_fd_pr__nfet_01v8_lvt w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
-rload_n10a vdd drain_n10a 18k
-rload_n10b vdd drain_n10b 18k
-itail_n10 tail_n10 0 25u
-vtap_p11 tap_p11 0 1.27812
-xload_p11a drain_p11a hold_p tail_p11 0 sky130_fd_pr__nfet_01v8_lvt w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xload_p11b drain_p11b tap_p11 tail_p11 0 sky130_fd_pr__nfet_01v8_lvt w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
-rload_p11a vdd drain_p11a 18k
-rload_p11b vdd drain_p11b 18k
-itail_p11 tail_p11 0 25u
-vtap_n11 tap_n11 0 1.12187
-xload_n11a drain_n11a hold_n tail_n11 0 sky130_fd_pr__nfet_01v8_lvt w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xload_n11b drain_n11b tap_n11 tail_n11 0 sky130_fd_pr__nfet_01v8_lvt w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
-rload_n11a vdd drain_n11a 18k
-rload_n11b vdd drain_n11b 18k
-itail_n11 tail_n11 0 25u
-vtap_p12 tap_p12 0 1.30937
-xload_p12a drain_p12a hold_p tail_p12 0 sky130_fd_pr__nfet_01v8_lvt w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xload_p12b drain_p12b tap_p12 tail_p12 0 sky130_fd_pr__nfet_01v8_lvt w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
-rload_p12a vdd drain_p12a 18k
-rload_p12b vdd drain_p12b 18k
-itail_p12 tail_p12 0 25u
-vtap_n12 tap_n12 0 1.09062
-xload_n12a drain_n12a hold_n tail_n12 0 sky130_fd_pr__nfet_01v8_lvt w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xload_n12b drain_n12b tap_n12 tail_n12 0 sky130_fd_pr__nfet_01v8_lvt w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
-rload_n12a vdd drain_n12a 18k
-rload_n12b vdd drain_n12b 18k
-itail_n12 tail_n12 0 25u
-vtap_p13 tap_p13 0 1.34062
-xload_p13a drain_p13a hold_p tail_p13 0 sky130_fd_pr__nfet_01v8_lvt w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xload_p13b drain_p13b tap_p13 tail_p13 0 sky130_fd_pr__nfet_01v8_lvt w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
-rload_p13a vdd drain_p13a 18k
-rload_p13b vdd drain_p13b 18k
-itail_p13 tail_p13 0 25u
-vtap_n13 tap_n13 0 1.05937
-xload_n13a drain_n13a hold_n tail_n13 0 sky130_fd_pr__nfet_01v8_lvt w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xload_n13b drain_n13b tap_n13 tail_n13 0 sky130_fd_pr__nfet_01v8_lvt w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
-rload_n13a vdd drain_n13a 18k
-rload_n13b vdd drain_n13b 18k
-itail_n13 tail_n13 0 25u
-vtap_p14 tap_p14 0 1.37187
-xload_p14a drain_p14a hold_p tail_p14 0 sky130_fd_pr__nfet_01v8_lvt w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xload_p14b drain_p14b tap_p14 tail_p14 0 sky130_fd_pr__nfet_01v8_lvt w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
-rload_p14a vdd drain_p14a 18k
-rload_p14b vdd drain_p14b 18k
-itail_p14 tail_p14 0 25u
-vtap_n14 tap_n14 0 1.02812
-xload_n14a drain_n14a hold_n tail_n14 0 sky130_fd_pr__nfet_01v8_lvt w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xload_n14b drain_n14b tap_n14 tail_n14 0 sky130_fd_pr__nfet_01v8_lvt w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
-rload_n14a vdd drain_n14a 18k
-rload_n14b vdd drain_n14b 18k
-itail_n14 tail_n14 0 25u
-vtap_p15 tap_p15 0 1.40312
-xload_p15a drain_p15a hold_p tail_p15 0 sky130_fd_pr__nfet_01v8_lvt w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xload_p15b drain_p15b tap_p15 tail_p15 0 sky130_fd_pr__nfet_01v8_lvt w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
-rload_p15a vdd drain_p15a 18k
-rload_p15b vdd drain_p15b 18k
-itail_p15 tail_p15 0 25u
-vtap_n15 tap_n15 0 0.99687
-xload_n15a drain_n15a hold_n tail_n15 0 sky130_fd_pr__nfet_01v8_lvt w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xload_n15b drain_n15b tap_n15 tail_n15 0 sky130_fd_pr__nfet_01v8_lvt w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
-rload_n15a vdd drain_n15a 18k
-rload_n15b vdd drain_n15b 18k
-itail_n15 tail_n15 0 25u
-vtap_p16 tap_p16 0 1.43437
-xload_p16a drain_p16a hold_p tail_p16 0 sky130_fd_pr__nfet_01v8_lvt w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xload_p16b drain_p16b tap_p16 tail_p16 0 sky130_fd_pr__nfet_01v8_lvt w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
-rload_p16a vdd drain_p16a 18k
-rload_p16b vdd drain_p16b 18k
-itail_p16 tail_p16 0 25u
-vtap_n16 tap_n16 0 0.96562
-xload_n16a drain_n16a hold_n tail_n16 0 sky130_fd_pr__nfet_01v8_lvt w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xload_n16b drain_n16b tap_n16 tail_n16 0 sky130_fd_pr__nfet_01v8_lvt w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
-rload_n16a vdd drain_n16a 18k
-rload_n16b vdd drain_n16b 18k
-itail_n16 tail_n16 0 25u
+* references and bias
+vrefp refp_source 0 1.45
+rrefp refp_source refp 10
+vrefn refn_source 0 0.95
+rrefn refn_source refn 10
+ibench vdd ibias 20u
+rbench vdd ibias 1meg
+xladder refp refn tap16 tap15 tap14 tap13 tap12 tap11 tap10 tap9 tap8 tap7 tap6 tap5 tap4 tap3 tap2 tap1 0 lace_ladder
+xbias ibias vbn vdd 0 lace_bias
+
+* one preamplifier loaded by its interpolating pair gates and wiring
+.subckt loaded_preamp inp inn refp refn vbn vdd vss
+xpreamp inp inn refp refn outp outn vbn vdd vss lace_preamp
+xgate_p vss outp vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xgate_n vss outn vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+cw_outp outp vss 8f
+cw_outn outn vss 8f
+cw_tail1 xpreamp.tail1 vss 2f
+cw_tail2 xpreamp.tail2 vss 2f
+.ends
+
+* sixteen preamplifiers, preamplifier k on taps k and 17-k
+xpreamp1 hold_p hold_n tap1 tap16 vbn vdd 0 loaded_preamp
+xpreamp2 hold_p hold_n tap2 tap15 vbn vdd 0 loaded_preamp
+xpreamp3 hold_p hold_n tap3 tap14 vbn vdd 0 loaded_preamp
+xpreamp4 hold_p hold_n tap4 tap13 vbn vdd 0 loaded_preamp
+xpreamp5 hold_p hold_n tap5 tap12 vbn vdd 0 loaded_preamp
+xpreamp6 hold_p hold_n tap6 tap11 vbn vdd 0 loaded_preamp
+xpreamp7 hold_p hold_n tap7 tap10 vbn vdd 0 loaded_preamp
+xpreamp8 hold_p hold_n tap8 tap9 vbn vdd 0 loaded_preamp
+xpreamp9 hold_p hold_n tap9 tap8 vbn vdd 0 loaded_preamp
+xpreamp10 hold_p hold_n tap10 tap7 vbn vdd 0 loaded_preamp
+xpreamp11 hold_p hold_n tap11 tap6 vbn vdd 0 loaded_preamp
+xpreamp12 hold_p hold_n tap12 tap5 vbn vdd 0 loaded_preamp
+xpreamp13 hold_p hold_n tap13 tap4 vbn vdd 0 loaded_preamp
+xpreamp14 hold_p hold_n tap14 tap3 vbn vdd 0 loaded_preamp
+xpreamp15 hold_p hold_n tap15 tap2 vbn vdd 0 loaded_preamp
+xpreamp16 hold_p hold_n tap16 tap1 vbn vdd 0 loaded_preamp
+
+* array wiring as in the offset bench
+cw_hold_p hold_p 0 40f
+cw_hold_n hold_n 0 40f
+cw_vbn vbn 0 40f
+cw_tap1 tap1 0 10f
+cw_tap2 tap2 0 10f
+cw_tap3 tap3 0 10f
+cw_tap4 tap4 0 10f
+cw_tap5 tap5 0 10f
+cw_tap6 tap6 0 10f
+cw_tap7 tap7 0 10f
+cw_tap8 tap8 0 10f
+cw_tap9 tap9 0 10f
+cw_tap10 tap10 0 10f
+cw_tap11 tap11 0 10f
+cw_tap12 tap12 0 10f
+cw_tap13 tap13 0 10f
+cw_tap14 tap14 0 10f
+cw_tap15 tap15 0 10f
+cw_tap16 tap16 0 10f
 
 .save v(vdd) v(clk) v(track) v(track_b) v(hold_p) v(hold_n) v(inp_source) v(inn_source)
 

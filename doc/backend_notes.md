@@ -16,52 +16,60 @@ strobe is clk inverted three times: a 2 um input inverter, a 4 um stage and a 16
 
 Each side has a transmission gate of pfet_01v8_lvt (30 um by 0.35 um) and nfet_01v8_lvt (10 um by 0.15 um), half-size dummies of both types with their drain and source on the hold node, and a 16.5 um square cap_mim_m3_1 of about 0.55 pF. The sixteen preamplifier gates and the switch junctions bring the hold node to about 0.8 pF. At ss and the low end of the input (0.95 V) the nfet is off, so the pfet carries the signal alone. The ss table gives 11 uA/um and 0.24 V of saturation voltage at its effective gate drive of about 0.85 V, which is about 360 Ohm at 30 um and puts the time constant with the 100 Ohm source near the 0.6 ns target.
 
-The dummies cancel most of the channel charge, but not all of it, and the residue grows with the input level. The single-ended pedestal is 0.2 to 0.5 mV at the low end and 5 to 8 mV at the high end, and it is nearly equal on the two sides at mid scale. The differential result is a gain of 1.010 to 1.015, which the model takes from the tt run.
+The dummies cancel most of the channel charge, but not all of it, and the residue grows with the input level. The single-ended pedestal is 0.2 to 0.6 mV at the low end and 3.4 to 7.4 mV at the high end. At mid scale the two sides differ by 0.2 to 1.2 mV, which is residue of the preceding full-scale step rather than channel charge. The differential result is a gain of 1.006 to 1.014, which the model takes from the tt run.
 
 ## Measured figures
 
-Decision time runs from the falling edge of clk at 50% to q at half supply, through lace_clkgen, with 20 kOhm and 10 fF on each comparator input, fourteen further comparators on strobe and a lace_th on track and track_b. Each decision is started from the opposite full-scale decision (0.6 V at the comparator) and followed by one. The corners are those of the sign-off configuration unless stated: tt is 27 C and 1.8 V, ss is -40 C and 1.62 V with the high passive corner, ff is 85 C and 1.98 V with the low passive corner.
+Decision time runs from the falling edge of clk at 50% to q at half supply, through lace_clkgen. Each comparator input is driven through the six res_high_po_1p41 segments of an interpolating pair's load (about 20 kOhm at tt) and carries the drain of one pair device and the 8.0 fF of wiring extracted from the drawn slice. Fourteen further comparators, driven the same way, share strobe, and a lace_th loads track and track_b. Each decision is started from the opposite full-scale decision (0.6 V at the comparator) and followed by one.
+
+In the track-and-hold deck each hold node drives the sixteen lace_preamp instances on their ladder taps, with lace_ladder and lace_bias fed from the bench sources, one interpolating pair gate and 8 fF on every preamplifier output, and 40 fF of array wiring on each hold node.
+
+Every figure in the table is from the schematic. The corners are those of the sign-off configuration unless stated: tt is 27 C and 1.8 V, ss is -40 C and 1.62 V with the high passive corner, ff is 85 C and 1.98 V with the low passive corner.
 
 | Figure | Corner | Value | Deck |
 |---|---|---|---|
-| decision time, 70 mV, q rising / falling | tt | 0.53 / 0.43 ns | backend_comparator |
-| decision time, 70 mV, q rising / falling | ss | 0.75 / 0.61 ns | backend_comparator |
-| decision time, 70 mV, q rising / falling | ss, 85 C | 0.73 / 0.59 ns | backend_comparator |
-| decision time, 70 mV, q rising / falling | ff | 0.41 / 0.34 ns | backend_comparator |
-| decision time, 70 mV, q rising / falling | ff, -40 C | 0.38 / 0.32 ns | backend_comparator |
-| decision time, 70 mV, q rising / falling | ff, 1.62 V | 0.54 / 0.44 ns | backend_comparator |
-| decision time, 10 mV, q rising / falling | tt | 0.57 / 0.48 ns | backend_comparator |
-| decision time, 10 mV, q rising / falling | ss | 0.85 / 0.71 ns | backend_comparator |
-| decision time, 10 mV, q rising / falling | ss, 85 C | 0.80 / 0.66 ns | backend_comparator |
-| decision time, 10 mV, q rising / falling | ff | 0.44 / 0.37 ns | backend_comparator |
-| decision time, 10 mV, q rising / falling | ff, -40 C | 0.41 / 0.34 ns | backend_comparator |
-| decision time, 10 mV, q rising / falling | ff, 1.62 V | 0.58 / 0.49 ns | backend_comparator |
-| track delay less slower 70 mV decision | tt / ss / ff | 0.34 / 0.72 / 0.19 ns | backend_comparator |
-| track delay less slower 70 mV decision | ss 85 C / ff -40 C / ff 1.62 V | 0.67 / 0.19 / 0.26 ns | backend_comparator |
-| peak differential kickback at the comparator input | tt / ss / ff | 19 / 21 / 16 mV | backend_comparator |
+| decision time, 70 mV, q rising / falling | tt | 0.51 / 0.42 ns | backend_comparator |
+| decision time, 70 mV, q rising / falling | ss | 0.71 / 0.59 ns | backend_comparator |
+| decision time, 70 mV, q rising / falling | ss, 85 C | 0.69 / 0.57 ns | backend_comparator |
+| decision time, 70 mV, q rising / falling | ff | 0.40 / 0.33 ns | backend_comparator |
+| decision time, 70 mV, q rising / falling | ff, -40 C | 0.37 / 0.31 ns | backend_comparator |
+| decision time, 70 mV, q rising / falling | ff, 1.62 V | 0.51 / 0.42 ns | backend_comparator |
+| decision time, 10 mV, q rising / falling | tt | 0.55 / 0.46 ns | backend_comparator |
+| decision time, 10 mV, q rising / falling | ss | 0.80 / 0.68 ns | backend_comparator |
+| decision time, 10 mV, q rising / falling | ss, 85 C | 0.76 / 0.63 ns | backend_comparator |
+| decision time, 10 mV, q rising / falling | ff | 0.43 / 0.36 ns | backend_comparator |
+| decision time, 10 mV, q rising / falling | ff, -40 C | 0.39 / 0.33 ns | backend_comparator |
+| decision time, 10 mV, q rising / falling | ff, 1.62 V | 0.55 / 0.46 ns | backend_comparator |
+| track delay less slower 70 mV decision | tt / ss / ff | 0.36 / 0.76 / 0.21 ns | backend_comparator |
+| track delay less slower 70 mV decision | ss 85 C / ff -40 C / ff 1.62 V | 0.70 / 0.20 / 0.29 ns | backend_comparator |
+| peak differential kickback at the comparator input | tt / ss / ff | 16 / 16 / 14 mV | backend_comparator |
 | strobe delay from clk falling | tt / ss / ff | 0.19 / 0.26 / 0.15 ns | backend_clkgen |
 | strobe 20-80% rise | tt / ss / ff | 57 / 75 / 54 ps | backend_clkgen |
 | track delay from clk falling | tt / ss / ff | 0.86 / 1.47 / 0.60 ns | backend_clkgen |
 | track fall from clk rising | tt / ss / ff | 0.27 / 0.40 / 0.21 ns | backend_clkgen |
 | skew of track_b rise after track fall | tt / ss / ff | 16 / -19 / 25 ps | backend_clkgen |
 | supply power of clkgen, 15 comparators and lace_th | tt / ss / ff | 0.48 / 0.36 / 0.66 mW | backend_clkgen |
-| time from track rising to 1 mV of a 0.95 V final value | tt / ss / ff | 1.88 / 3.76 / 1.28 ns | backend_th |
-| margin from 1 mV settling to the sampling edge | tt / ss / ff | 2.54 / 0.15 / 3.35 ns | backend_th |
-| track time constant at the low end | tt / ss / ff | 0.30 / 0.62 / 0.20 ns | backend_th |
-| held error of the first sample after a full-scale step | tt / ss / ff | 0.0 / 0.75 / 0.0 mV | backend_th |
-| pedestal at 1.45 / 1.2 / 0.95 V | tt | 6.4 / 2.5 / 0.3 mV | backend_th |
-| pedestal at 1.45 / 1.2 / 0.95 V | ss | 5.1 / 2.0 / 0.2 mV | backend_th |
-| pedestal at 1.45 / 1.2 / 0.95 V | ff | 8.2 / 3.4 / 0.5 mV | backend_th |
-| differential gain | tt / ss / ff | 1.012 / 1.010 / 1.015 | backend_th |
+| time from track rising to 1 mV of a 0.95 V final value | tt / ss / ff | 3.11 / 11.08 / 2.31 ns | backend_th |
+| margin from 1 mV settling to the sampling edge | tt / ss / ff | 1.31 / -7.17 / 2.31 ns | backend_th |
+| track time constant at the low end | tt / ss / ff | 0.41 / 0.86 / 0.26 ns | backend_th |
+| held error of the first sample after a full-scale step, hold_p | tt / ss / ff | 0.61 / 3.90 / 0.19 mV | backend_th |
+| held error of the first sample after a full-scale step, differential | tt / ss / ff | 2.95 / 21.35 / 0.48 mV | backend_th |
+| pedestal at 1.45 / 1.2 / 0.95 V | tt | 5.3 / 1.9 / 0.4 mV | backend_th |
+| pedestal at 1.45 / 1.2 / 0.95 V | ss | 3.4 / 0.7 / 0.2 mV | backend_th |
+| pedestal at 1.45 / 1.2 / 0.95 V | ff | 7.4 / 3.0 / 0.6 mV | backend_th |
+| differential pedestal at 1.2 V, first sample after full scale | tt / ss / ff | -0.75 / -1.18 / -0.21 mV | backend_th |
+| differential gain | tt / ss / ff | 1.010 / 1.006 / 1.014 | backend_th |
 | comparator offset, seeds 1 to 6 | tt, 27 C, 1.62 V | 7.5, -11.5, -12.5, -0.5, -1.5, 8.5 mV (sigma 9.0 mV) | backend_offset |
 
-The offset deck ramps the comparator input by 1 mV per cycle through lace_clkgen with the model's mismatch switched on, so each value is resolved to 1 mV. Six draws give only a rough sigma. The 70 mV and 10 mV figures are at the comparator input and leave out its offset.
+The offset deck ramps the comparator input by 1 mV per cycle through lace_clkgen with the model's mismatch switched on, so each value is resolved to 1 mV. Six draws give only a rough sigma. The 70 mV and 10 mV figures are at the comparator input and leave out its offset. At ss the hold node is not within 1 mV of 0.95 V when tracking ends, and reaches it only in the following tracking phase, so the 11.08 ns and -7.17 ns entries are that later crossing.
+
+The track-and-hold misses three of its budgets with the preamplifiers as its load. The time constant is 0.86 ns at ss against 0.6 ns. The hold node is not settled to 1 mV at the ss sampling edge. The first sample after a full-scale step is held 21.35 mV (differential) from the settled value at ss and 2.95 mV at tt, against 1 mV. At full scale both pairs of every preamplifier steer their 50 uA into one 18 kOhm load, so at 1.62 V with the high passive corner that output falls to about 0.63 V, level with the common source of the pair whose gate is at 1.45 V. The sixteen input devices on the upper hold node then sit in deep triode (about 20 mV from drain to source at ss), and their whole channel capacitance ties the hold node to outputs that settle through 18 kOhm over several nanoseconds. At ss hold_p is still about 3 mV and hold_n about 5 mV from their final values at the sampling edge, and hold_n falls a further 10 mV while it is held.
 
 ## Open points
 
-- The decision ends at least 0.19 ns before tracking starts at every corner tried, but the fast corners have the least margin because the track delay shrinks with the inverters while the latch is already near its floor.
-- At ss the hold node reaches 1 mV of its final value only 0.15 ns before the sampling edge at 100 MS/s. The 150 MS/s stretch row leaves about 1.9 ns of tracking at ss, three time constants, which a slow ramp tolerates but a full-scale step does not.
-- The comparator puts about 20 mV of differential kickback on its own input through 20 kOhm. Its effect at the ladder taps, after the interpolating pair and the preamplifier, is for the kickback bench to show on the whole quantizer.
+- The decision ends at least 0.20 ns before tracking starts at every corner tried, but the fast corners have the least margin because the track delay shrinks with the inverters while the latch is already near its floor.
+- After a full-scale step the hold node misses 1 mV by the sampling edge at ss, and the first held sample is in error by up to 21 mV, because the preamplifier input devices on the upper hold node are in triode at full scale. The 150 MS/s stretch row leaves about 1.9 ns of tracking at ss, about two of the time constants measured with that load.
+- The comparator puts about 16 mV of differential kickback on its own input through the 20 kOhm load strips. Its effect at the ladder taps, after the interpolating pair and the preamplifier, is for the kickback bench to show on the whole quantizer.
 - The supply figure in backend_clkgen includes the comparators and the track-and-hold, so it is an upper bound on the clock buffers alone.
 
 ## Design failures

@@ -69,6 +69,29 @@ tail_margin_mv is the lowest drain-source voltage above saturation of the 32 pre
 | interpolating offset sigma | tt, seeds 1 to 3 (90 instances) | 4.77, 3.83, 5.33 mV, pooled 4.7 mV | frontend_offset |
 | common-mode difference sigma of two preamplifiers | tt, seeds 1 to 3 | 2.2 mV at the pair, 0.52 mV at the input | frontend_offset |
 
+## After drawing
+
+The drawn preamplifier and interpolating pair changed their schematics in two ways. Each load is
+six series segments of res_high_po_1p41 (l = 11.82 um for 3.0 kOhm and l = 13.27 um for 3.33
+kOhm, each with its own heads), and each split transistor carries its drawn finger count, so that
+the model bin is the one of a drawn finger. The table above is from the first cut. A run of
+frontend_chain at tt on the drawn schematics, and a hand run of the same deck with the extracted
+blocks in their place, gave the figures below. Every DC figure of the extracted run equals the
+schematic one.
+
+| Figure | Schematic, tt | Extracted, tt |
+|---|---|---|
+| preamplifier gain | 4.197 | 4.197 |
+| interpolating gain | 4.809 | 4.809 |
+| preamplifier / interpolating output common mode | 1.332 / 1.487 V | the same |
+| preamplifier time constant | 0.689 ns | 1.038 ns |
+| interpolating time constant | 0.470 ns | 0.672 ns |
+| supply current, bias included | 1.328 mA | the same |
+
+The interpolating gain at the crossings is in the crossings document: 3.91 at ff, 85 C and
+1.62 V with the passives low, and 5.77 at ss, -40 C and 1.62 V. The layout, its matching and its
+extracted wiring are described in the layout document.
+
 ## Design failures
 
 The preamplifier offset and the interpolating gain at ff each failed in the first cut. Both are described, with cause and fix, in the design failure notes.
