@@ -11,7 +11,10 @@ preamplifier outputs, and only these interpolated zero crossings reach the compa
 preamplifiers' own crossings are discarded (punctured 2x interpolation, after Wang and Razavi,
 "An 8-Bit 150-MHz CMOS A/D Converter", section II-E). Fifteen precharged StrongARM comparators
 with SR latches produce the thermometer code, which a SystemVerilog encoder turns into Gray and
-then binary code with bubble suppression.
+then binary code with bubble suppression. The core of the array, four slices of one preamplifier,
+one interpolating pair and one comparator each, with the end preamplifier and a dummy column at
+each end, is drawn in Magic, and every quantizer bench simulates the extracted slice. The layout
+document describes the floorplan, the matching and the extracted wiring.
 
 ```
  inp, inn ─► lace_th ─► hold_p, hold_n ─► 16 x lace_preamp ─► 15 x lace_interp ─► 15 x lace_comparator ─► therm[14:0] ─► lace_encoder ─► code[3:0]
@@ -24,38 +27,56 @@ then binary code with bubble suppression.
 
 ## Results
 
-Every figure below is from the schematic (transistor netlists with junction areas and estimated
-wire loads), simulated in the CI run of `signoff run signoff/lace.toml` at the sign-off corners:
-tt (1.8 V, 27 C), ss (1.62 V, -40 C, passives high) and ff (1.98 V, 85 C, passives low). No block
-is drawn yet, so no figure comes from an extracted layout.
+The figures below are from the CI run of `.ci/run` on a clean clone of commit ea52273, which
+ran `signoff run` on `signoff/lace.toml` and `signoff/lace_core.toml` at the sign-off corners:
+tt (1.8 V, 27 C), ss (1.62 V, -40 C, passives high) and ff (1.98 V, 85 C, passives low). The
+quantizer benches simulate fifteen extracted slices (Magic, C only) with the track-and-hold,
+ladder, bias, clock generator and end preamplifier as schematics, with junction areas and
+estimated wire loads. The table calls that view "extracted slice". signoff's own table labels
+these rows "met on the schematic" because the other blocks in the same bench stay schematic,
+although its netlist of every such run begins with "lace_slice, extracted by Magic".
 
-| Row | Limit | Figure | Where |
-|---|---|---|---|
-| codes_typical | 0 missing codes | 0 | tt |
-| codes_corners | 0 missing codes | 0 at each corner | tt, ss, ff |
-| decision_time | 2.5 ns | 0.72 ns worst (0.30 ns best) | ss at -40 C, of every corner at -40 and 85 C |
-| offset_sigma | 6 mV | 4.54 mV at -40 C, 4.62 mV at 85 C | tt, 1.62 V, 30 samples each |
-| kickback | 12 mV | 10.55 mV at tap 11 (8.57 at tt, 8.66 at ff) | ss |
-| power | 5 mW | 3.11 mW | tt, 1.8 V, 100 MS/s |
-| logic_bench | 0 failures | 0 of 4369 checked codes | Icarus |
-| logic_reset | 0 unknown bits | 0 | Icarus |
-| codes_150 (stretch) | 0 missing codes | 0 at each corner | tt, ss, ff |
+| Row | Limit | Figure | Where | View |
+|---|---|---|---|---|
+| codes_typical | 0 missing codes | 0 | tt | extracted slice |
+| codes_corners | 0 missing codes | 0 at each corner | tt, ss, ff | extracted slice |
+| decision_time | 2.5 ns | 0.95 ns worst (0.37 ns best) | ss at -40 C, of every corner at -40 and 85 C | extracted slice |
+| offset_sigma | 6 mV | 3.63 mV at -40 C, 3.71 mV at 85 C | tt, 1.62 V, 30 samples each | schematic |
+| kickback | 12 mV | 4.02 mV at tap 12 (3.36 at tt, 3.53 at ff) | ss | extracted slice |
+| power | 5 mW | 3.20 mW | tt, 1.8 V, 100 MS/s | extracted slice |
+| logic_bench | 0 failures | 0 of 4369 checked codes | Icarus | RTL |
+| logic_reset | 0 unknown bits | 0 | Icarus | RTL |
+| decision_errors (own row) | 0 wrong decisions | 0 | every corner at -40 and 85 C | extracted slice |
+| core_decision_time (own row) | 2.5 ns | 0.91 ns worst (0.37 ns best) | ss at -40 C, of every corner at -40 and 85 C | extracted core |
+| codes_150 (stretch) | 0 missing codes | 0 at each corner | tt, ss, ff | extracted slice |
 
-The rows that are not met yet (the model, the agreement bench and the encoder's flow), and the
+decision_errors is held by the decision bench, which moves its source to full scale of the other
+sign 0.6 ns after every clk rise and counts the samples whose decision does not belong to the
+input at the rise. core_decision_time is the decision time of comparator 8 in the extracted
+core, with the rest of the array as schematic preamplifiers and strobe loads. The offset sigma
+read 4.54 and 4.62 mV in the first cut, on the same seeds but with another device list, so the
+two estimates differ by about their sampling error of 13%.
+
+`signoff run signoff/lace_core.toml` ended SIGNOFF PASS: zero DRC errors (KLayout and Magic),
+an LVS match, the core's row met and the layout fault caught. `signoff run signoff/lace.toml`
+ended SIGNOFF OPEN: every row above was met and the three planted faults were caught, and the
+rows that are not met yet (the model, the agreement bench and the encoder's flow), and the
 parts not built yet, are listed in `signoff/pending` with what was run and what was seen.
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the design machines. It judges
 every row of the specification from the benches in `signoff/lace.toml`, which includes the locked
-limits in `signoff/lace.limits.toml`. Only a run whose last line reads SIGNOFF PASS is signed off.
-A run that ends SIGNOFF OPEN has failed only on items listed in `signoff/pending`.
+limits in `signoff/lace.limits.toml` and simulates the extracted slice wherever a bench holds
+one. `signoff/lace_core.toml` checks the drawn core alone: DRC, LVS, extraction and the core's
+decision time. Only a run whose last line reads SIGNOFF PASS is signed off. A run that ends
+SIGNOFF OPEN has failed only on items listed in `signoff/pending`.
 
 ## Getting started
 
-The design machine provides ngspice 45, Icarus Verilog 13, `signoff`, Python 3.11 and the
-sky130A PDK under `PDK_ROOT`. Each of the two commands below installs the Python packages
-(`requirements.txt`) and builds the encoder's cosimulation image before it runs.
+The design machine provides ngspice 45, Icarus Verilog 13, Magic, Netgen, `signoff`, Python 3.11
+and the sky130A PDK under `PDK_ROOT`. Each of the two commands below installs the Python packages
+(`requirements.txt`), builds the encoder's cosimulation image and draws the layout before it runs.
 
 | Command | What it does |
 |---|---|
@@ -66,30 +87,37 @@ Other targets:
 
 | Target | What it does |
 |---|---|
-| `make signoff` | `signoff run signoff/lace.toml`, every row at every corner |
+| `make signoff` | `signoff run` on `signoff/lace.toml` and then `signoff/lace_core.toml`, every row at every corner |
 | `make sim-BENCH CORNER=ss` | one bench at one corner, for example `make sim-decision CORNER=ss` |
+| `make layout` | draws every cell from its Magic script in `layout/` into `build/gds` |
+| `make pictures` | renders the slice and the core from `build/gds` into `doc/` with KLayout's Python module |
+| `make crossings` | runs each block's shortest bench and the decision bench at the seven crossings, outside CI |
 | `make tables` | regenerates the gm/ID and delay tables in `lace/tables` from kit sweeps |
 | `make cases` | regenerates the ramp traces in `tests/cases` |
 
-CI runs `.ci/run`, which builds, runs `make test`, runs `signoff run signoff/lace.toml` whole and
-prints `signoff/pending`.
+CI runs `.ci/run`, which builds, runs `make test`, runs `signoff run` whole on every configuration
+in `signoff/` and prints `signoff/pending`.
 
 ## Benches
 
-The times are wall-clock times of one run at tt in the CI run, with eight runs sharing the
-machine's eight cores.
+The times are wall-clock times of one run at tt in the CI run of commit ea52273, with up to eight
+runs sharing the machine's eight cores.
 
 | Bench | Circuit | Prints | Time at tt |
 |---|---|---|---|
-| ramp | lace_quantizer and the encoder in d_cosim, ramp from -0.53 to +0.53 V in 170 cycles at 100 MS/s | missing_codes | 16.0 min |
-| ramp150 | the same at 150 MS/s | missing_codes | 13.4 min |
-| decision | lace_quantizer, 5 mV past threshold 8 between full-scale samples of the other sign, both polarities | time_ns, from the falling clock edge to therm7 at half supply | 38 s a temperature |
-| offset | track-and-hold, ladder, bias, clock generator, 16 preamplifiers, interpolating pairs 7 to 9, comparator 8 and the strobe gates of the other fourteen comparators, ramp of 2 mV a cycle across +-40 mV | vos_mv | 42 s a sample |
-| kickback | lace_quantizer, full-scale steps both ways | peak_mv at each of the 16 taps | 37 s |
-| power | lace_quantizer and encoder, 2.3 MHz full-scale sine | power_mw from vdd, refp and refn, with the bias current drawn from vdd | 4.7 min |
+| ramp | lace_quantizer and the encoder in d_cosim, ramp from -0.53 to +0.53 V in 170 cycles at 100 MS/s | missing_codes | 14.2 min |
+| ramp150 | the same at 150 MS/s | missing_codes | 14.8 min |
+| decision | lace_quantizer, samples of +5 mV, -5 mV and full scale of both signs around threshold 8, the source moved to the next sample 0.6 ns after each clk rise | time_ns from the falling clock edge to therm7 at half supply, wrong_decisions | 44 to 52 s a temperature |
+| offset | track-and-hold, ladder, bias, clock generator, 16 preamplifiers, interpolating pairs 7 to 9, comparator 8 and the strobe gates of the other fourteen comparators, ramp of 2 mV a cycle across +-40 mV | vos_mv | 25 s a sample |
+| kickback | lace_quantizer, full-scale steps both ways | peak_mv at each of the 16 taps | 31 s |
+| power | lace_quantizer and encoder, 2.3 MHz full-scale sine | power_mw from vdd, refp and refn, with the bias current drawn from vdd | 4.0 min |
 | encoder | Icarus testbench of lace_encoder against a reference model, and a reset test | failures, unknown_bits | 3 s |
+| core_decision | lace_core as comparators 6 to 9 and preamplifier 10, with the track-and-hold, ladder, bias, clock generator, the other eleven preamplifiers and strobe loads, the decision bench's samples | time_ns of comparator 8, wrong_decisions | 11 to 16 s a temperature |
 
-The whole CI run (`.ci/run` on a clean clone) took 27 min on eight cores.
+The whole CI run (`.ci/run` on a clean clone with an empty HOME) took 24.7 min on eight cores.
+Its simulations add up to 128 min (the spec check of `signoff/lace.toml` ran for 21.4 min of
+wall time and its faults for 2.5 min, `signoff/lace_core.toml` for under a minute), so a two-core
+machine needs a little over an hour. The longest single runs are the ramps, 13 to 16 min each.
 
 Every transistor bench feeds the inputs through 100 Ohm a side, the clock through 50 Ohm with 100 ps edges,
 the references through 10 Ohm and the bias current with 1 MOhm across it, and contains lace_bias
@@ -101,9 +129,11 @@ and lace_clkgen. The measurements that the project writes itself are in `lace/` 
 | Folder | Contents |
 |---|---|
 | cells | one SPICE subcircuit per block, with the reason for each size beside the device |
+| layout | one Magic script per drawn cell, their shared painting procedures, the batch driver and the picture script |
 | rtl | lace_encoder.sv and its build rules |
 | benches | ngspice decks, the shared bench fixture, the encoder testbench, block characterisation decks |
 | lace | Python package: sizing tables and their generator, measurements |
-| signoff | lace.toml, the locked lace.limits.toml, pending |
-| doc | design review table, block notes, design failure notes |
+| signoff | lace.toml, the locked lace.limits.toml, lace_core.toml, pending |
+| sweeps | the crossing runs and their configuration, outside CI |
+| doc | layout, crossings, design review table, block notes, design failure notes, layout pictures |
 | tests | pytest tests, tests/cases, tests/faults |
