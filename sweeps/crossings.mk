@@ -33,7 +33,10 @@ crossings: $(CROSSING_BLOCK_RUNS) $(CROSSING_DECISION_RUNS)
 	@echo "crossings: logs in $(CROSSINGS_OUT)"
 
 # each log is written under another name first, so a failed run leaves no log and runs again
-$(CROSSINGS_OUT)/%.log: $(wildcard benches/blocks/*.sp) $(wildcard cells/*.spice) lace/spice.py sweeps/crossings.mk
+# a block log depends on its own deck only, so editing one deck reruns only its crossings
+.SECONDEXPANSION:
+$(CROSSINGS_OUT)/%.log: benches/blocks/$$(basename $$*).sp $(wildcard benches/include/*.inc) $(wildcard cells/*.spice) \
+		lace/spice.py sweeps/crossings.mk
 	@mkdir -p $(@D)
 	$(PYTHON) -m lace.spice benches/blocks/$(basename $*).sp $(CROSSING_$(patsubst .%,%,$(suffix $*))) \
 		--folder $(CROSSINGS_OUT)/$* > $@.part

@@ -22,16 +22,7 @@ rbench vdd ibias 1meg
 xladder refp refn tap16 tap15 tap14 tap13 tap12 tap11 tap10 tap9 tap8 tap7 tap6 tap5 tap4 tap3 tap2 tap1 0 lace_ladder
 xbias ibias vbn vdd 0 lace_bias
 
-* one preamplifier loaded by its interpolating pair gates and wiring
-.subckt loaded_preamp inp inn refp refn vbn vdd vss
-xpreamp inp inn refp refn outp outn vbn vdd vss lace_preamp
-xgate_p vss outp vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xgate_n vss outn vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-cw_outp outp vss 8f
-cw_outn outn vss 8f
-cw_tail1 xpreamp.tail1 vss 2f
-cw_tail2 xpreamp.tail2 vss 2f
-.ends
+.include ../include/loaded_preamp.inc
 
 * sixteen preamplifiers, preamplifier k on taps k and 17-k
 xpreamp1 hold_p hold_n tap1 tap16 vbn vdd 0 loaded_preamp
