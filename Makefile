@@ -5,6 +5,7 @@ export TMPDIR ?= /tmp
 
 include rtl/encoder.mk
 include sweeps/crossings.mk
+include flow/flow.mk
 
 .PHONY: all setup build layout pictures tables cases test ramp signoff sim-% clean
 
