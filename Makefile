@@ -6,6 +6,7 @@ export TMPDIR ?= /tmp
 include rtl/encoder.mk
 include sweeps/crossings.mk
 include flow/flow.mk
+include sweeps/curves.mk
 
 .PHONY: all setup build layout pictures tables cases test ramp signoff sim-% clean
 
@@ -35,6 +36,7 @@ tables:
 
 cases:
 	$(PYTHON) tests/cases/make_cases.py
+	$(PYTHON) tests/cases/make_thresholds.py
 
 test: setup build
 	$(PYTHON) -m pytest -q tests

@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed once before design work, against the specification alone, and the
-first cut on transistors was reviewed again before the core was drawn (findings 12 to 15).
+first cut on transistors was reviewed again before the core was drawn (findings 12 to 15), and
+the model, the agreement bench and the flow were reviewed as they were built (findings 16 to 21).
 Each finding below was worked through a concrete case at the worst corner. None eases a limit.
 The last column names the bench, test or run that covers it. Where that run belongs to
 later work, the column says so and the part stands in ``signoff/pending``.
@@ -25,7 +26,7 @@ later work, the column says so and the part stands in ``signoff/pending``.
      - Tails of 50 um\ :sup:`2` or more, loads at least 1.41 um wide, input devices of
        about 4.5 um\ :sup:`2`. The model draws each preamplifier's common mode.
      - ``offset`` bench in the ``offset_sigma`` row at both temperature ends (30 samples).
-       The model's ``dnl_yield`` row is later work.
+       The ``model`` bench draws each preamplifier's common mode (``dnl_yield`` row).
    * - 2
      - A kickback reading at the middle tap sees the hold_p and hold_n kicks cancel
        (75 ps apart), while at taps 4 to 6 they arrive 0.4 to 0.6 ns apart and do not.
@@ -63,20 +64,22 @@ later work, the column says so and the part stands in ``signoff/pending``.
        only 0.12 V across its input device on the low side.
      - medium
      - VCM of 1.2 V, and a drain-source rule of 0.15 V at that crossing.
-     - Crossing runs outside CI, later work. ``codes_corners`` covers the sign-off corners.
+     - Crossing runs outside CI (crossings document). ``codes_corners`` covers the sign-off
+       corners.
    * - 7
      - At ss, -40 C and 1.62 V with the input at 0.95 V the nfet switch is off and a
        10 um pfet has 1.8 kOhm. A gain error g moves thresholds 1 and 15 by 7g LSB.
      - medium
      - A pfet_01v8_lvt of about 30 um carries the low end. The model takes the
        track-and-hold gain and offset from a tt block run.
-     - ``codes_corners`` at ss. ``model_agreement`` is later work.
+     - ``codes_corners`` at ss, and the ``agreement`` bench (``model_agreement`` row), where
+       the model's gain of 1.007 at tt is taken from the track-and-hold's block run.
    * - 8
      - The track delay grows 1.93 times from tt to ss, so a 1.0 ns delay at tt leaves
        only 2.4 time constants of tracking at 150 MS/s and ss.
      - low
      - The delay is set by its ss value, at most 1.6 ns.
-     - ``ramp150`` bench (``codes_150`` stretch row). Crossing runs are later work.
+     - ``ramp150`` bench (``codes_150`` stretch row) and the crossing runs.
    * - 9
      - therm[15:1] wired by index to therm[14:0] leaves one bit floating and loses code 0
        or 15.
@@ -88,12 +91,15 @@ later work, the column says so and the part stands in ``signoff/pending``.
      - low
      - The 20 uA source is drawn from the bench supply, so the supply current carries it.
        The encoder's power comes from the flow and is given apart.
-     - ``power`` bench (``power`` row). The flow's power report is later work.
+     - ``power`` bench (``power`` row), and the ``flow`` bench's power report at 100 MS/s in
+       the datasheet.
    * - 11
      - An agreement ramp at 3 mV a cycle needs over 300 cycles and pushes CI over budget.
      - low
-     - 6.25 mV a cycle, a resolution of 0.05 LSB against the 0.2 LSB row.
-     - ``agreement`` bench, later work. The CI time is recorded in the README.
+     - 6.25 mV a cycle, a resolution of 0.05 LSB against the 0.2 LSB row. The bench as
+       built finds each threshold to 0.02 LSB in 169 cycles: a coarse staircase of 12.5 mV
+       and then four levels of 1.25 mV around each threshold.
+     - ``agreement`` bench. The CI time is recorded in the README.
    * - 12
      - Kickback had the thinnest margin of any row: 10.55 mV at tap 11 at ss against the
        12 mV limit and the 6 mV budget, with the largest kicks when tracking starts after a
@@ -130,3 +136,54 @@ later work, the column says so and the part stands in ``signoff/pending``.
        about a minute. The README records the CI wall time and the sum of the simulation
        times, so that a run on fewer cores can be estimated.
      - CI time in the README.
+   * - 16
+     - The sign-off header sets ``.option seed=1``, and ngspice keeps the first seed in a deck
+       and only warns about a later one. A characterisation deck that sets its own seed
+       after the header runs on seed 1, so two comparator groups with the same netlist drew
+       the same offsets.
+     - high
+     - Each characterisation deck sets its seed above the header's include and
+       ``MC_MM_SWITCH=1`` after it.
+     - ``model`` bench, which fails when a whole comparator group repeats an earlier group's
+       offsets or any preamplifier, interpolating or track-and-hold draw repeats another.
+   * - 17
+     - The 10 Ohm source resistance of each reference drops 1% of the ladder voltage at each
+       end, so every threshold sits at 0.980 of its nominal place and thresholds 1 and 15
+       move 0.19 LSB inwards on the transistors. A model with ideal taps would miss the
+       0.2 LSB agreement row on that alone.
+     - medium
+     - The model takes its taps from a ladder run with the bench's source resistances, and
+       the track-and-hold gain (1.0098 at tt, 1.8 V) from a block run with the real load.
+     - ``agreement`` bench (``model_agreement`` row).
+   * - 18
+     - A planted fault that every copy of a block shares, such as a load resistor of the
+       wrong length, shifts every threshold alike and leaves DNL and the yield unchanged,
+       and a preamplifier input device of l 0.15 in place of 0.5 raises the offset only
+       1.8 times, which the yield still absorbs (100% with the preamplifier offset scaled
+       3.16 times in the model).
+     - medium
+     - The model fault is the width slip of the preamplifier input devices (w 1.2 in place
+       of 12), which both raises their mismatch and lowers their gm/ID. The model then gives
+       a yield of 90.15% and a threshold sigma of 11.2 mV at tt and 1.62 V.
+     - ``preamp_input_width`` fault on the ``dnl_yield`` row.
+   * - 19
+     - The StrongARM's threshold depends on the state that its latch held before, so an
+       offset read from inputs of alternating sign near zero never toggles q.
+     - low
+     - The comparator offset is the threshold of a rising input after a low decision, which
+       includes half of the state-dependent part (0.5 mV at tt at the comparator input,
+       0.03 mV at the converter input).
+     - ``model`` bench, comparator runs.
+   * - 20
+     - At ss the decision time grows faster than the log law below about 2 mV at the
+       comparator, so a law fitted from large inputs would under-read slow decisions.
+     - low
+     - The law is fitted from 0.3 mV to 100 mV, which gives a regeneration constant of
+       117 ps at ss against 43 ps at tt, so the model's slow decisions are pessimistic.
+     - ``model`` bench, and the ``decision_time`` row on the transistors.
+   * - 21
+     - The flow extracts nominal RC only, and the timing script uses it at the slow and the
+       fast library alike.
+     - low
+     - None in the flow. The slack at both corners exceeds 0.36 ns, about 5% of the period.
+     - ``flow`` bench (``flow_setup_slack``, ``flow_hold_slack``).

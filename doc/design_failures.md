@@ -132,3 +132,98 @@ follows a half-scale step, and a settling lag there would push the held value ba
 threshold, yet no decision was wrong at any corner or crossing, so that lag stays under 5 mV.
 The model must carry the first-sample error for large steps, and the preamplifier's headroom at
 full imbalance is the place to mend it.
+
+## Flow timing script could not read the libraries
+
+The first timing script on the routed encoder stopped with "invalid command name
+env_var_exists_and_non_empty", because the flow's library reader needs the flow's own utility
+procedures. `flow/timing.tcl` now sources them first. The same script then found that this
+OpenSTA refuses `report_worst_slack -corner` (STA-0562), so each corner's slack is taken with
+`worst_slack -max` or `-min` and `-corner`.
+
+## Global placement slowed by spinning threads
+
+With eight flow threads on a machine busy with simulations, each global placement step of the
+encoder took 24 s in place of 1 s, because idle OpenMP threads spun. `flow/run.sh` sets
+`OMP_WAIT_POLICY=PASSIVE`, which brought the step to 2.2 s with the same result.
+
+## Synthesis target in the wrong unit
+
+The flow hands the SDC's clock period to abc, which reads its delay target in ps, so a 6.67 ns
+period would have become a 6.67 ps target. `flow/config.mk` sets `ABC_CLOCK_PERIOD_IN_PS`
+to 6670. This was found by reading the flow's scripts before the first run, not by a failed run.
+
+## No violation count in an empty route report
+
+The router's DRC report is empty when there are no violations, so the count cannot be read
+from it. `flow/run.sh` reads the last count from the route log and from the flow's metrics file,
+and fails if the two disagree or either is missing.
+
+## Held input inexact at the default tolerance
+
+The first agreement runs at the default reltol held the input 1.3 mV away from the source at
+0.4 V, and the held value moved by up to 0.9 mV between identical cycles, as much as the
+1.25 mV resolution of the threshold search. Both agreement decks set `reltol=3e-4`, which holds
+the input within 0.07 mV of a run at `reltol=1e-5`, at about twice the run time.
+
+## Coarse levels on the nominal thresholds
+
+A coarse staircase on multiples of 12.5 mV put a level exactly on every nominal threshold, so
+each comparator flipped on a level. The levels were moved by half a step.
+
+## Threshold search over the ramp bench's time
+
+A coarse staircase followed by a fine one across every coarse bracket took 934 s at the tighter
+tolerance, against 758 s for the ramp bench run beside it. The fine windows are now placed from
+the zero crossing of each interpolating pair's output in the coarse run, interpolated between
+levels, and the fine run reads four levels a comparator. The run takes 488 to 516 s and gives the
+same fifteen thresholds. A DC sweep as the locator was tried first and dropped, because its 425
+points took 8 min.
+
+## Mismatch draws all on the header's seed
+
+The first characterisation decks set `.option seed` after the sign-off header, which sets its
+own. ngspice 45 keeps the first seed in a deck and only warns about the later one, so every
+mismatch deck ran on seed 1, and two comparator groups with the same netlist gave the same
+draws. Each characterisation deck now sets its seed above the header's include, and sets
+`MC_MM_SWITCH=1` after it, where the later line does win.
+
+## Gate-equivalent load of the track-and-hold
+
+The track-and-hold draws are loaded by four preamplifiers that stand for sixteen. The first
+version used the kit's `mult=4` on the devices and gave a gain of 1.0111 against 1.0069 with the
+full load, because the kit's `mult` scales only the mismatch. A load of gates alone gave the same
+error, because the preamplifier output network also matters. The load is now four preamplifiers
+with `m=4` devices and load segments of a quarter of the resistance, which gives 1.00701
+against 1.00695 with mismatch off.
+
+## Track-and-hold sample memory
+
+One sample a level left a 1.2 mV offset in the track-and-hold fit, because tracking settles a
+full-scale step to only about one part in a thousand. Each level is now held for two cycles and
+the second sample is read.
+
+## Comparator thresholds at the default tolerance
+
+With the default reltol, the comparator thresholds moved by up to 3 mV and the fine ramps
+chattered. The fine ramps run at `reltol=1e-4`, which agrees with `3e-5` within one 0.4 mV
+step. Inputs of alternating sign just beyond zero failed to toggle q, because the latch's
+threshold depends on its last state, so each input is applied beyond the threshold on its own
+side.
+
+## Noise analysis setup
+
+`.noise` first aborted with "Too many iterations without convergence" because the named input
+source had no AC value. The chain gain then read 6.8 in place of 19.3, because two `lace_bias`
+copies shared one 20 uA source. Each source now has an AC value and each bias block its own
+current.
+
+## Slow characterisation sweeps
+
+DC sweeps with `lace_bias` in the deck needed up to 100 Newton iterations a point at ss and
+-40 C where the pairs were far from balance, so the preamplifier sweep took 61 s. The cause was
+not found. Each preamplifier now gets its own input shifted by its ideal crossing, so the sweep
+spans only +-0.145 V, and the interpolating draws sweep +-40 mV, in 1.8 s and 3.1 s. Forty
+comparators in one deck took 121 s for 16 cycles, so they run in groups of at most fifteen on
+one `lace_clkgen`, each group in its own deck. Forty track-and-hold copies in one deck took
+505 s, so they run in decks of five with KLU.
