@@ -75,7 +75,7 @@ def thresholds(thresholds_file, png, title):
 
 def decision(png, parameter_files, labels):
     figure, axes = small_figure()
-    overdrive = np.logspace(-4, -1, 100)
+    overdrive = np.logspace(-5, -1, 100)
     for path, label in zip(parameter_files, labels):
         parameters = model.Parameters.load(path)
         nominal = model.Instances.nominal(parameters)

@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed once before design work, against the specification alone, and the
 first cut on transistors was reviewed again before the core was drawn (findings 12 to 15), and
-the model, the agreement bench and the flow were reviewed as they were built (findings 16 to 21).
+the model, the agreement bench and the flow were reviewed as they were built (findings 16 to 22).
 Each finding below was worked through a concrete case at the worst corner. None eases a limit.
 The last column names the bench, test or run that covers it. Where that run belongs to
 later work, the column says so and the part stands in ``signoff/pending``.
@@ -187,3 +187,12 @@ later work, the column says so and the part stands in ``signoff/pending``.
      - low
      - None in the flow. The slack at both corners exceeds 0.36 ns, about 5% of the period.
      - ``flow`` bench (``flow_setup_slack``, ``flow_hold_slack``).
+   * - 22
+     - The model bench at three corners, the agreement bench and the model fault's three
+       reruns take the CI run from 24.7 min to 33.8 min on eight cores, over the 30 min
+       aimed at. The faults run after every row, so the model fault's 7 min add in full.
+     - low
+     - None yet. The agreement bench was cut from 934 s to about 500 s alone by placing its
+       fine windows from the coarse run. The comparator draws are the largest share of the
+       model bench and are the next place to save.
+     - CI time in the README.

@@ -1,12 +1,22 @@
 """The agreement bench: the model's fifteen thresholds at tt against the transistors'."""
 
 import os
-from pathlib import Path
 
 import numpy as np
 
 from . import model, thresholds
 from .model_bench import characterise, run_folder
+
+
+def largest_difference(predicted, measured):
+    """The largest threshold difference of either sign, in LSB."""
+    predicted, measured = np.asarray(predicted, float), np.asarray(measured, float)
+    if predicted.shape != (model.COMPARATORS,) or measured.shape != (model.COMPARATORS,):
+        raise ValueError("expected fifteen thresholds from the model and from the transistors")
+    if not (np.all(np.isfinite(predicted)) and np.all(np.isfinite(measured))):
+        raise ValueError("a threshold is not a finite number")
+    error = (predicted - measured) / model.LSB
+    return float(np.max(np.abs(error))), error
 
 
 def main():
@@ -19,15 +29,12 @@ def main():
     parameters = characterise(folder, 0, 0)
     predicted = model.thresholds(model.Instances.nominal(parameters))[0]
 
-    measured = np.asarray(thresholds.transistor_thresholds(header, netlist, folder / "quantizer"), float)
-    if measured.shape != (model.COMPARATORS,) or not np.all(np.isfinite(measured)):
-        raise SystemExit(f"expected fifteen transistor thresholds, got {measured!r}")
-
-    error = (predicted - measured) / model.LSB
+    measured = thresholds.transistor_thresholds(header, netlist, folder / "quantizer")
+    largest, error = largest_difference(predicted, measured)
     print("# comparator  model (LSB)  transistors (LSB)  difference (LSB)")
     for index in range(model.COMPARATORS):
         print(f"# {index + 1:10d}  {predicted[index] / model.LSB:11.4f}  {measured[index] / model.LSB:17.4f}  {error[index]:16.4f}")
-    print(f"threshold_error_lsb = {np.max(np.abs(error)):.4f}")
+    print(f"threshold_error_lsb = {largest:.4f}")
 
 
 if __name__ == "__main__":

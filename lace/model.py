@@ -396,8 +396,12 @@ def main():
     figures = report(parameters, arguments.instances, arguments.seed)
     if arguments.thresholds:
         np.save(arguments.thresholds, figures["instances"])
-    print(f"# model at {parameters.corner}, {parameters.vdd} V, {parameters.temp} C, "
-          f"{arguments.instances} instances, noise an estimate from .noise")
+    print_figures(parameters, figures, f"{arguments.instances} instances")
+
+
+def print_figures(parameters, figures, source):
+    print(f"# model at {parameters.corner}, {parameters.vdd} V, {parameters.temp} C, {source}; "
+          "the noise is an estimate from .noise")
     for name, value in figures.items():
         if not isinstance(value, np.ndarray):
             print(f"{name} = {value:.6g}")

@@ -33,11 +33,7 @@ def main():
     parameters = characterise(folder, DRAWS, BLOCK_SEED)
     figures = model.report(parameters, seed=INSTANCE_SEED)
     np.save(folder / "thresholds.npy", figures["instances"])
-    print(f"# model at {parameters.corner}, {parameters.vdd} V, {parameters.temp} C, from block runs with "
-          f"{parameters.draws} mismatch draws; the noise is an estimate from .noise")
-    for name, value in figures.items():
-        if not isinstance(value, np.ndarray):
-            print(f"{name} = {value:.6g}")
+    model.print_figures(parameters, figures, f"from block runs with {parameters.draws} mismatch draws")
 
 
 if __name__ == "__main__":

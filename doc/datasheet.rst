@@ -1,0 +1,406 @@
+LACE datasheet
+==============
+
+LACE is a 4-bit, 100 MS/s interpolating flash quantizer for SKY130, the fast converter of a
+microcontroller. It converts a 1.0 V peak-to-peak differential input around a 1.2 V common
+mode into a 4-bit binary code, with an LSB of 62.5 mV, from a 1.62 to 1.98 V supply over -40
+to 85 C, with no trim. The clock, the 20 uA bias current and the two references come from the
+host. A code leaves the encoder two clock cycles after its sample.
+
+The input is sampled by a CMOS track-and-hold on the rising edge of clk. Sixteen resistively
+loaded preamplifiers compare the held input with taps of a res_high_po ladder, and fifteen
+interpolating pairs average adjacent preamplifier outputs, so only the interpolated zero
+crossings reach the comparators (punctured 2x interpolation, after Wang and Razavi, "An 8-Bit
+150-MHz CMOS A/D Converter", section II-E). Fifteen precharged StrongARM comparators with SR
+latches resolve during the low phase of clk. The encoder registers the thermometer code,
+removes single bubbles by a majority of three, and converts it to Gray and then binary code.
+
+.. code-block:: text
+
+    inp, inn ─► lace_th ─► 16 x lace_preamp ─► 15 x lace_interp ─► 15 x lace_comparator ─► therm[14:0] ─► lace_encoder ─► code[3:0]
+                  ▲                 ▲                                     ▲                                    ▲
+    clk ─► lace_clkgen: track, track_b, strobe ───────────────────────────┘                                    │
+    refp, refn ─► lace_ladder: tap1..tap16                                                                     │
+    ibias ─► lace_bias: vbn                                                                        clk, rst_n ─┘
+
+Ports
+-----
+
+The analog part is ``lace_quantizer`` (``cells/lace_quantizer.spice``) and the logic part is
+``lace_encoder`` (``rtl/lace_encoder.sv``). The host joins ``therm[14:0]`` of the one to the
+other and drives clk to both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Block
+     - Direction
+     - Description
+   * - ``inp``, ``inn``
+     - lace_quantizer
+     - input
+     - differential input, 0.95 to 1.45 V on each side around 1.2 V
+   * - ``refp``, ``refn``
+     - lace_quantizer
+     - input
+     - ladder references, 1.45 V and 0.95 V, about 0.5 mA through the 1 kOhm ladder
+   * - ``ibias``
+     - lace_quantizer
+     - input
+     - 20 uA bias current into a diode-connected nfet
+   * - ``clk``
+     - both
+     - input
+     - sampling clock, 50% duty cycle, sample on the rising edge
+   * - ``therm[14:0]``
+     - lace_quantizer to lace_encoder
+     - output, input
+     - thermometer code, ``therm[j-1]`` high when the input is above threshold j
+   * - ``rst_n``
+     - lace_encoder
+     - input
+     - asynchronous reset of both encoder registers, active low
+   * - ``code[3:0]``
+     - lace_encoder
+     - output
+     - binary output code, 0 for the most negative input
+   * - ``vdd``, ``vss``
+     - both
+     - supply
+     - 1.62 to 1.98 V and ground
+
+Timing
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - Starts
+     - Ends
+     - What happens
+   * - Hold
+     - clk rises
+     - clk falls
+     - the track-and-hold holds the sample, the preamplifiers and interpolating pairs settle
+       and the comparators precharge
+   * - Decide
+     - clk falls
+     - track rises
+     - the strobe rises and the comparators regenerate into their SR latches
+   * - Track
+     - the track delay after clk falls
+     - clk rises
+     - the track-and-hold follows the input
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+     - Source
+   * - Sampling instant
+     - rising edge of clk
+     - design
+   * - Track delay after the clk fall
+     - 0.86 ns at tt, 1.47 ns at ss
+     - ``benches/blocks/backend_clkgen.sp``, schematic
+   * - therm valid after the clk fall, 5 mV overdrive
+     - at most 0.95 ns
+     - ``decision`` bench, extracted slice, worst corner
+   * - Latency from the sampling edge to ``code``
+     - two rising edges of clk
+     - ``lace_encoder``
+   * - Conversion rate
+     - 100 MS/s (150 MS/s as a stretch figure)
+     - ``ramp`` and ``ramp150`` benches
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Minimum
+     - Typical
+     - Maximum
+   * - Supply ``vdd``
+     - 1.62 V
+     - 1.8 V
+     - 1.98 V
+   * - Temperature
+     - -40 C
+     - 27 C
+     - 85 C
+   * - Input common mode
+     -
+     - 1.2 V
+     -
+   * - Input difference (full scale)
+     - -0.5 V
+     -
+     - +0.5 V
+   * - ``refp`` and ``refn``
+     -
+     - 1.45 V and 0.95 V
+     -
+   * - Bias current
+     -
+     - 20 uA
+     -
+   * - Clock rate
+     -
+     - 100 MHz
+     - 150 MHz
+
+Every figure in this document was taken with the bench fixture of the project: 100 Ohm on each
+input side, 50 Ohm and 100 ps edges on clk, 10 Ohm on each reference and 1 MOhm across the
+bias source. The corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors
+high) and ff (1.98 V, 85 C, resistors and capacitors low). The decision time and wrong-decision
+rows run each corner at -40 C and at 85 C in place of its own temperature, and the model and
+the offset rows run at 1.62 V.
+
+Characteristics
+---------------
+
+Every figure below comes from the CI run of ``.ci/run`` on a clean clone of commit a01ef32,
+in which ``signoff run signoff/lace.toml`` simulated each bench at the corners named. The view
+says whether a figure is from the model, from a schematic run or from a run in which the
+fifteen slices are the extracted layout (Magic, capacitance only) and the front-end blocks are
+schematics with estimated wire loads. The model's blocks are schematic runs at the same corner,
+with 40 mismatch draws a block. A limit is the specification's, and a blank limit means that
+the figure has none.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 18 11 11 11 8 17
+
+   * - Characteristic
+     - Conditions
+     - Minimum
+     - Typical
+     - Maximum
+     - Limit
+     - Run and view
+   * - Missing codes, slow ramp at 100 MS/s
+     - tt, ss, ff
+     -
+     - 0
+     - 0
+     - 0
+     - ``ramp``, extracted slice
+   * - Missing codes, slow ramp at 150 MS/s (stretch)
+     - tt, ss, ff
+     -
+     - 0
+     - 0
+     - 0
+     - ``ramp150``, extracted slice
+   * - Decision time, clk fall to q, 5 mV overdrive
+     - every corner at -40 and 85 C
+     - 0.37 ns (ff, -40 C)
+     - 0.50 to 0.65 ns (tt)
+     - 0.95 ns (ss, -40 C)
+     - 2.5 ns
+     - ``decision``, extracted slice
+   * - Wrong decisions, source moved to full scale of the other sign 0.6 ns after each clk rise
+     - every corner at -40 and 85 C
+     -
+     - 0
+     - 0
+     - 0
+     - ``decision``, extracted slice
+   * - Threshold offset sigma, input-referred, untrimmed
+     - tt, 1.62 V, -40 and 85 C, 30 samples
+     - 3.63 mV
+     -
+     - 3.71 mV
+     - 6 mV
+     - ``offset``, schematic
+   * - Kickback, peak at a ladder tap
+     - tt, ss, ff
+     - 3.36 mV (tt)
+     -
+     - 4.02 mV (ss, tap 12)
+     - 12 mV
+     - ``kickback``, extracted slice
+   * - Power of the quantizer at 100 MS/s, from vdd, refp, refn and the bias current
+     - tt, 1.8 V, 2.3 MHz full-scale sine
+     -
+     - 3.20 mW
+     -
+     - 5 mW
+     - ``power``, extracted slice
+   * - Power of the encoder at 100 MS/s
+     - typical library at 25 C and 1.8 V, 0.1 transitions a cycle on each therm input
+     -
+     - 0.162 mW
+     -
+     -
+     - ``flow``, routed encoder
+   * - Threshold agreement, model against transistors
+     - tt
+     -
+     - 0.014 LSB
+     -
+     - 0.2 LSB
+     - ``agreement``, model and extracted slice
+   * - Nominal error of thresholds 1 and 15
+     - tt
+     -
+     - +0.19 and -0.19 LSB
+     -
+     -
+     - ``agreement``, extracted slice
+   * - DNL yield, every abs(DNL) at or below 0.5 LSB
+     - each corner at 1.62 V, 10,000 instances
+     - 100%
+     - 100%
+     - 100%
+     - 99%
+     - ``model``, model
+   * - Threshold offset sigma, largest of the fifteen
+     - each corner at 1.62 V, 10,000 instances
+     - 3.59 mV (ss)
+     - 3.66 mV (tt)
+     - 3.81 mV (ff)
+     -
+     - ``model``, model
+   * - DNL sigma
+     - each corner at 1.62 V, 10,000 instances
+     - 0.061 LSB (ss)
+     - 0.063 LSB (tt)
+     - 0.068 LSB (ff)
+     -
+     - ``model``, model
+   * - Largest abs(DNL) of 10,000 instances
+     - each corner at 1.62 V
+     - 0.28 LSB (ss)
+     - 0.29 LSB (tt)
+     - 0.30 LSB (ff)
+     -
+     - ``model``, model
+   * - Largest abs(INL) of 10,000 instances, end-point fit
+     - each corner at 1.62 V
+     - 0.34 LSB (ss)
+     - 0.35 LSB (tt)
+     - 0.36 LSB (ff)
+     -
+     - ``model``, model
+   * - SNDR, 10 MHz full-scale sine at 100 MS/s, lowest of 100 instances (stretch)
+     - each corner at 1.62 V
+     - 24.14 dB (ff)
+     - 24.34 dB (tt)
+     - 24.59 dB (ss)
+     - 23 dB
+     - ``model``, model
+   * - SNDR, median of the same 100 instances
+     - each corner at 1.62 V
+     - 24.51 dB (ff)
+     - 24.69 dB (tt)
+     - 24.92 dB (ss)
+     -
+     - ``model``, model
+   * - Input-referred noise, rms, an estimate from .noise
+     - each corner at 1.62 V
+     - 0.24 mV (ss)
+     - 0.32 mV (tt)
+     - 0.42 mV (ff)
+     -
+     - ``model``, model
+   * - Decision time, clk fall to q, 5 mV overdrive
+     - each corner at 1.62 V
+     - 0.62 ns (ff)
+     - 0.71 ns (tt)
+     - 0.73 ns (ss)
+     -
+     - ``model``, model
+   * - Encoder setup slack at 150 MS/s, 5% derate
+     - slow and fast library
+     - 0.534 ns (slow)
+     -
+     - 0.638 ns (fast)
+     - 0 ns
+     - ``flow``, routed encoder
+   * - Encoder hold slack, 5% derate
+     - slow and fast library
+     - 0.363 ns (fast)
+     -
+     - 0.695 ns (slow)
+     - 0 ns
+     - ``flow``, routed encoder
+   * - Detailed-routing violations of the encoder
+     -
+     -
+     - 0
+     -
+     - 0
+     - ``flow``, routed encoder
+
+The encoder is a 60 um by 60 um block of 111 standard cells (1027 um\ :sup:`2`) on sky130hd,
+routed by the stock OpenROAD flow. The drawn core with four slices measures 212.8 um by
+110.35 um, and the layout document describes its floorplan.
+
+Curves
+------
+
+The curves are drawn by ``doc/curves.py`` (``make curves``) from the runs named under each.
+The PNG files are generated and committed with that script.
+
+.. figure:: transfer.png
+   :width: 70%
+
+   Output code against the input difference at the sampling edge, from the ``ramp`` bench
+   at tt with fifteen extracted slices, in the CI run of commit a01ef32. The ramp moves
+   6.2 mV a cycle, so each step edge is placed to within one cycle. The thresholds at the
+   ends sit about 0.19 LSB inwards, because the 10 Ohm source resistance of each reference
+   drops 1% of the ladder voltage.
+
+.. figure:: thresholds.png
+   :width: 100%
+
+   Threshold errors of the fifteen comparators (boxes span the quartiles, whiskers 0.5% to
+   99.5%) and the DNL of codes 1 to 14, from the model at ss, 1.62 V and -40 C, 10,000
+   instances, in the CI run of commit a01ef32.
+
+.. figure:: decision.png
+   :width: 70%
+
+   Decision time from the falling edge of clk to q at half supply against the overdrive at
+   the converter input, at 1.62 V. The lines are the model's law t0 + tau ln(swing / v),
+   referred to the input through the front end's gain at the threshold. The points are the
+   comparator runs of the model bench with the same clock generator delay added, in the CI
+   run of commit a01ef32, two at each overdrive because q rises one gate later than it
+   falls. The law follows the slower of the two. At ss the decision time grows faster than
+   the law below about 2 mV at the comparator, so the one law fitted over the whole range
+   lies above the slower points between 0.03 and 1 mV at the input and below them beyond
+   5 mV. The transistor ``decision`` bench gives its 5 mV figure in the table above.
+
+.. figure:: lace_core.png
+   :width: 100%
+
+   The drawn core, 212.8 um by 110.35 um: a dummy column, four slices, the end
+   preamplifier and a dummy column, from ``make layout`` and ``make pictures``.
+
+What was not run
+----------------
+
+- The whole quantizer was converted on transistors only with slow ramps (``ramp`` and
+  ``ramp150``), steps (``decision``, ``kickback``) and a 2.3 MHz sine (``power``). The SNDR
+  at 10 MHz and the DNL yield come from the model alone.
+- The noise figures are estimates from ``.noise`` of the held front end and of the
+  comparator's input stage, because ngspice has no periodic noise analysis. No transient
+  run contains device noise.
+- The offset sigma row (30 samples) runs at tt and 1.62 V only. The model runs at each
+  corner at 1.62 V, with 40 draws a block.
+- The model's blocks are schematics with estimated wire loads, while the transistor benches
+  hold the extracted slice. The agreement bench compares the two at tt only.
+- The crossings of supply, temperature and passives (the crossings document) were run once
+  outside CI with each block's shortest bench and the decision bench.
+- The encoder's timing uses the flow's nominal RC extraction at both library corners, and
+  its power comes from the flow's report with a stated input activity, not from a
+  simulation of the codes.
+- The end preamplifier, the track-and-hold, the ladder, the bias and the clock generator are
+  not drawn, so their wiring is estimated in every bench.

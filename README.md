@@ -27,14 +27,16 @@ document describes the floorplan, the matching and the extracted wiring.
 
 ## Results
 
-The figures below are from the CI run of `.ci/run` on a clean clone of commit ea52273, which
+The figures below are from the CI run of `.ci/run` on a clean clone of commit a01ef32, which
 ran `signoff run` on `signoff/lace.toml` and `signoff/lace_core.toml` at the sign-off corners:
 tt (1.8 V, 27 C), ss (1.62 V, -40 C, passives high) and ff (1.98 V, 85 C, passives low). The
 quantizer benches simulate fifteen extracted slices (Magic, C only) with the track-and-hold,
 ladder, bias, clock generator and end preamplifier as schematics, with junction areas and
 estimated wire loads. The table calls that view "extracted slice". signoff's own table labels
 these rows "met on the schematic" because the other blocks in the same bench stay schematic,
-although its netlist of every such run begins with "lace_slice, extracted by Magic".
+although its netlist of every such run begins with "lace_slice, extracted by Magic". The model
+takes its parameters from schematic block runs at the same corner, with 40 mismatch draws a
+block, and draws 10,000 instances.
 
 | Row | Limit | Figure | Where | View |
 |---|---|---|---|---|
@@ -44,24 +46,31 @@ although its netlist of every such run begins with "lace_slice, extracted by Mag
 | offset_sigma | 6 mV | 3.63 mV at -40 C, 3.71 mV at 85 C | tt, 1.62 V, 30 samples each | schematic |
 | kickback | 12 mV | 4.02 mV at tap 12 (3.36 at tt, 3.53 at ff) | ss | extracted slice |
 | power | 5 mW | 3.20 mW | tt, 1.8 V, 100 MS/s | extracted slice |
+| dnl_yield | at least 99% | 100% at each corner | tt, ss, ff at 1.62 V | model |
+| model_agreement | 0.2 LSB | 0.014 LSB | tt | model against extracted slice |
 | logic_bench | 0 failures | 0 of 4369 checked codes | Icarus | RTL |
 | logic_reset | 0 unknown bits | 0 | Icarus | RTL |
+| flow_setup_slack | 0 ns | 0.534 ns (slow), 0.638 ns (fast) | 6.67 ns clock, 5% derate | routed encoder |
+| flow_hold_slack | 0 ns | 0.695 ns (slow), 0.363 ns (fast) | 5% derate | routed encoder |
+| flow_violations | 0 | 0 | detailed routing | routed encoder |
 | decision_errors (own row) | 0 wrong decisions | 0 | every corner at -40 and 85 C | extracted slice |
 | core_decision_time (own row) | 2.5 ns | 0.91 ns worst (0.37 ns best) | ss at -40 C, of every corner at -40 and 85 C | extracted core |
+| sndr (stretch) | at least 23 dB | 24.14 dB worst of 100 instances (ff), 24.34 at tt, 24.59 at ss | 10 MHz full-scale sine, 1.62 V | model |
 | codes_150 (stretch) | 0 missing codes | 0 at each corner | tt, ss, ff | extracted slice |
 
 decision_errors is held by the decision bench, which moves its source to full scale of the other
 sign 0.6 ns after every clk rise and counts the samples whose decision does not belong to the
 input at the rise. core_decision_time is the decision time of comparator 8 in the extracted
-core, with the rest of the array as schematic preamplifiers and strobe loads. The offset sigma
-read 4.54 and 4.62 mV in the first cut, on the same seeds but with another device list, so the
-two estimates differ by about their sampling error of 13%.
+core, with the rest of the array as schematic preamplifiers and strobe loads. The agreement
+bench finds each transistor threshold to within 0.01 LSB, so its 0.014 LSB is at the edge of its
+own resolution. The encoder's power at 100 MS/s from the flow's report is 0.162 mW (typical
+library, 0.1 transitions a cycle on each therm input), apart from the quantizer's 3.20 mW.
 
-`signoff run signoff/lace_core.toml` ended SIGNOFF PASS: zero DRC errors (KLayout and Magic),
-an LVS match, the core's row met and the layout fault caught. `signoff run signoff/lace.toml`
-ended SIGNOFF OPEN: every row above was met and the three planted faults were caught, and the
-rows that are not met yet (the model, the agreement bench and the encoder's flow), and the
-parts not built yet, are listed in `signoff/pending` with what was run and what was seen.
+`signoff run signoff/lace.toml` and `signoff run signoff/lace_core.toml` both ended SIGNOFF PASS.
+`signoff/lace_core.toml` found zero DRC errors (KLayout and Magic) and an LVS match. The four
+planted faults of the quantizer's configuration and the layout fault of the core's were caught.
+The model fault (`preamp_input_width`, the preamplifier input devices at a tenth of their width)
+lowered the model's DNL yield to 90.16% at tt, 87.64% at ss and 91.29% at ff. `signoff/pending` is empty. The datasheet gives the characteristics with their minimum, typical and maximum over the corners, and the curves.
 
 ## Sign-off
 
@@ -74,7 +83,8 @@ SIGNOFF OPEN has failed only on items listed in `signoff/pending`.
 
 ## Getting started
 
-The design machine provides ngspice 45, Icarus Verilog 13, Magic, Netgen, `signoff`, Python 3.11
+The design machine provides ngspice 45, Icarus Verilog 13, Magic, Netgen, Yosys, OpenROAD with
+the stock OpenROAD flow under `FLOW_HOME` (`/opt/orfs/flow` when unset), `signoff`, Python 3.11
 and the sky130A PDK under `PDK_ROOT`. Each of the two commands below installs the Python packages
 (`requirements.txt`), builds the encoder's cosimulation image and draws the layout before it runs.
 
@@ -92,6 +102,8 @@ Other targets:
 | `make layout` | draws every cell from its Magic script in `layout/` into `build/gds` |
 | `make pictures` | renders the slice and the core from `build/gds` into `doc/` with KLayout's Python module |
 | `make crossings` | runs each block's shortest bench and the decision bench at the seven crossings, outside CI |
+| `make flow` | runs the encoder through the stock OpenROAD flow and prints its slack, violations and power |
+| `make curves` | runs the ramp at tt and the model bench at each corner, and draws the datasheet's curves into `doc/` |
 | `make tables` | regenerates the gm/ID and delay tables in `lace/tables` from kit sweeps |
 | `make cases` | regenerates the ramp traces in `tests/cases` |
 
@@ -101,7 +113,8 @@ in `signoff/` and prints `signoff/pending`.
 ## Benches
 
 The times are wall-clock times of one run at tt in the CI run of commit ea52273, with up to eight
-runs sharing the machine's eight cores.
+runs sharing the machine's eight cores. The model, agreement and flow times are from the CI run of
+commit a01ef32.
 
 | Bench | Circuit | Prints | Time at tt |
 |---|---|---|---|
@@ -112,12 +125,17 @@ runs sharing the machine's eight cores.
 | kickback | lace_quantizer, full-scale steps both ways | peak_mv at each of the 16 taps | 31 s |
 | power | lace_quantizer and encoder, 2.3 MHz full-scale sine | power_mw from vdd, refp and refn, with the bias current drawn from vdd | 4.0 min |
 | encoder | Icarus testbench of lace_encoder against a reference model, and a reset test | failures, unknown_bits | 3 s |
+| model | block runs of the track-and-hold, ladder, preamplifiers, interpolating pairs, comparator and clock generator with 40 mismatch draws each, and `.noise`, then the model with 10,000 instances | dnl_yield_pct, sndr_db and the model's other figures | 3.9 to 5.0 min a corner |
+| agreement | nominal block runs and the model's thresholds, then lace_quantizer with a coarse staircase of 12.5 mV and four levels of 1.25 mV around each threshold | threshold_error_lsb | 13.9 min |
+| flow | the stock OpenROAD flow on lace_encoder, sky130hd, 6.67 ns, slow and fast libraries, 5% derate | setup_slack_ns and hold_slack_ns at each corner, route_violations, power_uw | 2.0 min |
 | core_decision | lace_core as comparators 6 to 9 and preamplifier 10, with the track-and-hold, ladder, bias, clock generator, the other eleven preamplifiers and strobe loads, the decision bench's samples | time_ns of comparator 8, wrong_decisions | 11 to 16 s a temperature |
 
-The whole CI run (`.ci/run` on a clean clone with an empty HOME) took 24.7 min on eight cores.
-Its simulations add up to 128 min (the spec check of `signoff/lace.toml` ran for 21.4 min of
-wall time and its faults for 2.5 min, `signoff/lace_core.toml` for under a minute), so a two-core
-machine needs a little over an hour. The longest single runs are the ramps, 13 to 16 min each.
+The whole CI run (`.ci/run` on a clean clone of commit a01ef32 with an empty HOME) took 33.8 min
+on eight cores, a little over the 30 min aimed at. Its simulations add up to 173 min. The spec
+check of `signoff/lace.toml` ran for 25.9 min of wall time and its faults for 7.0 min, of which the
+model fault's three model runs take most, and `signoff/lace_core.toml` for under a minute. A
+two-core machine needs about an hour and a half. The longest single runs are the ramps, 14 to 19
+min each, and the agreement bench, 14 min.
 
 Every transistor bench feeds the inputs through 100 Ohm a side, the clock through 50 Ohm with 100 ps edges,
 the references through 10 Ohm and the bias current with 1 MOhm across it, and contains lace_bias
@@ -131,9 +149,10 @@ and lace_clkgen. The measurements that the project writes itself are in `lace/` 
 | cells | one SPICE subcircuit per block, with the reason for each size beside the device |
 | layout | one Magic script per drawn cell, their shared painting procedures, the batch driver and the picture script |
 | rtl | lace_encoder.sv and its build rules |
-| benches | ngspice decks, the shared bench fixture, the encoder testbench, block characterisation decks |
-| lace | Python package: sizing tables and their generator, measurements |
+| flow | the OpenROAD configuration, constraints, timing and power scripts, and the flow script |
+| benches | ngspice decks, the shared bench fixture, the encoder testbench, block decks, the model's characterisation decks, the agreement decks |
+| lace | Python package: sizing tables and their generator, measurements, block characterisation, the model, the agreement bench |
 | signoff | lace.toml, the locked lace.limits.toml, lace_core.toml, pending |
 | sweeps | the crossing runs and their configuration, outside CI |
-| doc | layout, crossings, design review table, block notes, design failure notes, layout pictures |
+| doc | datasheet, layout, crossings, design review table, block notes, design failure notes, curves and their script, layout pictures |
 | tests | pytest tests, tests/cases, tests/faults |
