@@ -373,10 +373,10 @@ The PNG files are generated and committed with that script.
    referred to the input through the front end's gain at the threshold. The points are the
    comparator runs of the model bench with the same clock generator delay added, in the CI
    run of commit a01ef32, two at each overdrive because q rises one gate later than it
-   falls. The law follows the slower of the two. At ss the decision time grows faster than
-   the law below about 2 mV at the comparator, so the one law fitted over the whole range
-   lies above the slower points between 0.03 and 1 mV at the input and below them beyond
-   5 mV. The transistor ``decision`` bench gives its 5 mV figure in the table above.
+   falls. The law follows the slower of the two. At ss one law does not fit the whole
+   range: it lies above the slower points between about 0.03 and 1 mV at the input and up
+   to 100 ps below them outside that range. The transistor ``decision`` bench gives its
+   5 mV figure in the table above.
 
 .. figure:: lace_core.png
    :width: 100%

@@ -175,12 +175,15 @@ later work, the column says so and the part stands in ``signoff/pending``.
        0.03 mV at the converter input).
      - ``model`` bench, comparator runs.
    * - 20
-     - At ss the decision time grows faster than the log law below about 2 mV at the
-       comparator, so a law fitted from large inputs would under-read slow decisions.
+     - At ss the comparator's decision time does not follow one log law from 0.3 mV to
+       100 mV at its input, so a law fitted from large inputs alone would under-read the slow
+       decisions by far more than it does over the whole range.
      - low
-     - The law is fitted from 0.3 mV to 100 mV, which gives a regeneration constant of
-       117 ps at ss against 43 ps at tt, so the model's slow decisions are pessimistic.
-     - ``model`` bench, and the ``decision_time`` row on the transistors.
+     - The law is fitted over the whole range, which gives a regeneration constant of 117 ps
+       at ss against 43 ps at tt. It still lies up to 100 ps below the slowest transistor
+       decisions (0.3 mV at the comparator) and above them between about 1 and 30 mV. The
+       specification's decision time is judged on the transistors.
+     - ``model`` bench, and the ``decision_time`` row on the extracted slice.
    * - 21
      - The flow extracts nominal RC only, and the timing script uses it at the slow and the
        fast library alike.
