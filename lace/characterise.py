@@ -11,9 +11,9 @@ from pathlib import Path
 import numpy as np
 
 from . import ROOT, spice, traces
+from .model import LSB
 
 DECKS = ROOT / "benches" / "model"
-LSB = 0.0625
 BOLTZMANN = 1.380649e-23
 MIDDLE = 8
 DRAWS_MIN = 40
@@ -58,23 +58,6 @@ class Environment:
 
 
 # measurements
-
-def read_table(path, count, rows=1):
-    """The scale and count vectors of a wrdata file, which repeats the scale before every vector."""
-    path = Path(path)
-    if not path.is_file():
-        raise traces.TraceError(f"{path}: no such file")
-    try:
-        table = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise traces.TraceError(f"{path}: unreadable ({error})") from None
-    if table.shape[0] < rows or table.shape[1] != 2 * count:
-        raise traces.TraceError(f"{path}: expected {2 * count} columns and {rows} rows or more, "
-                                f"found {table.shape[1]} x {table.shape[0]}")
-    if not np.all(np.isfinite(table)):
-        raise traces.TraceError(f"{path}: holds a value that is not a number")
-    return table[:, 0], [table[:, 2 * index + 1] for index in range(count)]
-
 
 def zero_crossing(x, y, near):
     """The x at which y changes sign, by linear interpolation, nearest to near."""
@@ -248,7 +231,7 @@ def ladder(environment, copies, seed=None):
     vectors = " ".join(f"v(tap{k}_{n})" for n in range(1, copies + 1) for k in range(1, 17))
     folder = simulate(environment, "ladder", "ladder" if seed is None else "ladder_draws", seed=seed,
                       instances=instances, vectors=vectors)
-    _, columns = read_table(folder / "taps.txt", 16 * copies)
+    _, columns = traces.read(folder / "taps.txt", 16 * copies, rows=1)
     return np.array([column[0] for column in columns]).reshape(copies, 16)
 
 
@@ -288,7 +271,7 @@ def preamp(environment, places, seed=None):
     folder = simulate(environment, "preamp", "preamp" if seed is None else "preamp_draws", seed=seed,
                       parameters={"sweep_low": -window, "sweep_high": window, "sweep_step": 0.001},
                       instances="\n".join(lines), vectors=vectors)
-    sweep, columns = read_table(folder / "preamp.txt", 16 + 2 * len(places), rows=100)
+    sweep, columns = traces.read(folder / "preamp.txt", 16 + 2 * len(places), rows=100)
     taps = np.array([column[0] for column in columns[:16]])
     results = [preamp_transfer(sweep + (place - 8.5) * LSB, taps, columns[16 + 2 * n], columns[17 + 2 * n], place)
                for n, place in enumerate(places)]
@@ -306,7 +289,7 @@ def interp(environment, copies, input_cm, seed=None):
     folder = simulate(environment, "interp", "interp" if seed is None else "interp_draws", seed=seed,
                       parameters={"input_cm": input_cm, "sweep_low": -window, "sweep_high": window},
                       instances=instances, vectors=vectors)
-    inputs, columns = read_table(folder / "interp.txt", 2 * copies, rows=100)
+    inputs, columns = traces.read(folder / "interp.txt", 2 * copies, rows=100)
     gains, linears, offsets, commons = [], [], [], []
     for n in range(copies):
         positive, negative = columns[2 * n], columns[2 * n + 1]
@@ -508,12 +491,12 @@ def comparator_decision(environment, common, threshold):
 
 def noise(environment, comparator_cm, th_gain, integration):
     folder = simulate(environment, "noise", parameters={"comparator_cm": comparator_cm})
-    _, (probe_level,) = read_table(folder / "noise_probe_op.txt", 1)
-    _, (probe_density,) = read_table(folder / "noise_probe.txt", 1)
-    _, (sampled,) = read_table(folder / "noise_sampled.txt", 1)
-    _, (chain,) = read_table(folder / "noise_chain.txt", 1)
-    frequency, (replica,) = read_table(folder / "noise_replica.txt", 1, rows=20)
-    gain_frequency, (chain_gain, held_level, replica_gain) = read_table(folder / "noise_gain.txt", 3, rows=20)
+    _, (probe_level,) = traces.read(folder / "noise_probe_op.txt", 1, rows=1)
+    _, (probe_density,) = traces.read(folder / "noise_probe.txt", 1, rows=1)
+    _, (sampled,) = traces.read(folder / "noise_sampled.txt", 1, rows=1)
+    _, (chain,) = traces.read(folder / "noise_chain.txt", 1, rows=1)
+    frequency, (replica,) = traces.read(folder / "noise_replica.txt", 1, rows=20)
+    gain_frequency, (chain_gain, held_level, replica_gain) = traces.read(folder / "noise_gain.txt", 3, rows=20)
     if not np.allclose(frequency, gain_frequency):
         raise traces.TraceError("the noise and gain sweeps have different frequencies")
 

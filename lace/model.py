@@ -352,9 +352,11 @@ def sndr(codes, cycles=SINE_CYCLES):
     return 10 * math.log10(signal / rest)
 
 
-def sine_sndr(parameters, instances, index, seed, noise=True):
+def sine_sndr(parameters, instances, index, seed, noise=True, source=None):
+    """SNDR of one instance for the full-scale sine, which a caller with many instances builds once."""
     generator = np.random.default_rng(seed)
-    source = held_sine(parameters, FULL_SCALE_AMPLITUDE)
+    if source is None:
+        source = held_sine(parameters, FULL_SCALE_AMPLITUDE)
     return sndr(convert(parameters, instances, index, source, generator, noise))
 
 
@@ -369,7 +371,8 @@ def report(parameters, count=10000, seed=20261, sndr_instances=100):
     gain = front_end_gain(nominal, nominal_values)[0]
     noise = input_noise(parameters, gain)
     five_millivolts = decision_time(parameters, 5e-3 * gain)
-    ratios = [sine_sndr(parameters, instances, index, seed + index) for index in range(sndr_instances)]
+    source = held_sine(parameters, FULL_SCALE_AMPLITUDE)
+    ratios = [sine_sndr(parameters, instances, index, seed + index, source=source) for index in range(sndr_instances)]
     return {
         "dnl_yield_pct": 100 * dnl_yield(values),
         "sndr_db": min(ratios),

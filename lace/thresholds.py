@@ -9,9 +9,8 @@ from pathlib import Path
 import numpy as np
 
 from . import ROOT, spice, traces
+from .model import COMPARATORS, LSB
 
-COMPARATORS = 15
-LSB = 0.0625
 COMMON_MODE = 1.2
 SPAN = 0.53
 COARSE_STEP = 12.5e-3

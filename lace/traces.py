@@ -10,8 +10,10 @@ class TraceError(ValueError):
     pass
 
 
-def read(path, count):
-    """The time and count vectors of a wrdata file, which repeats the time before every vector."""
+def read(path, count, rows=2):
+    """The scale and count vectors of a wrdata file, which repeats the scale before every vector.
+
+    The scale is time, frequency or a swept source, and must not run backwards."""
     path = Path(path)
     if not path.is_file():
         raise TraceError(f"{path}: no such file")
@@ -19,13 +21,14 @@ def read(path, count):
         table = np.loadtxt(path, ndmin=2)
     except ValueError as error:
         raise TraceError(f"{path}: unreadable ({error})") from None
-    if table.shape[0] < 2 or table.shape[1] != 2 * count:
-        raise TraceError(f"{path}: expected {2 * count} columns and some rows, found {table.shape[1]} x {table.shape[0]}")
+    if table.shape[0] < rows or table.shape[1] != 2 * count:
+        raise TraceError(f"{path}: expected {2 * count} columns and {rows} rows or more, "
+                         f"found {table.shape[1]} x {table.shape[0]}")
     if not np.all(np.isfinite(table)):
         raise TraceError(f"{path}: holds a value that is not a number")
     time = table[:, 0]
     if np.any(np.diff(time) < 0):
-        raise TraceError(f"{path}: time runs backwards")
+        raise TraceError(f"{path}: the scale runs backwards")
     return time, [table[:, 2 * index + 1] for index in range(count)]
 
 

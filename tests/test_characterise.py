@@ -150,16 +150,16 @@ def test_sources_follow_the_levels():
 
 def test_missing_and_garbled_tables_fail(tmp_path):
     with pytest.raises(traces.TraceError):
-        characterise.read_table(tmp_path / "absent.txt", 2)
+        traces.read(tmp_path / "absent.txt", 2, rows=1)
     (tmp_path / "garbled.txt").write_text("1 2 3 x\n")
     with pytest.raises(traces.TraceError):
-        characterise.read_table(tmp_path / "garbled.txt", 2)
+        traces.read(tmp_path / "garbled.txt", 2, rows=1)
     (tmp_path / "short.txt").write_text("1 2 3\n")
     with pytest.raises(traces.TraceError):
-        characterise.read_table(tmp_path / "short.txt", 2)
+        traces.read(tmp_path / "short.txt", 2, rows=1)
     (tmp_path / "nan.txt").write_text("1 nan 1 2\n")
     with pytest.raises(traces.TraceError):
-        characterise.read_table(tmp_path / "nan.txt", 2)
+        traces.read(tmp_path / "nan.txt", 2, rows=1)
 
 
 @pytest.fixture
