@@ -153,26 +153,30 @@ later work, the column says so and the part stands in ``signoff/pending``.
        0.2 LSB agreement row on that alone.
      - medium
      - The model takes its taps from a ladder run with the bench's source resistances, and
-       the track-and-hold gain (1.0098 at tt, 1.8 V) from a block run with the real load.
+       the track-and-hold gain from a block run with the real load (1.0098 at tt and 1.8 V
+       in the agreement bench of the CI run of commit a01ef32, schematic).
      - ``agreement`` bench (``model_agreement`` row).
    * - 18
      - A planted fault that every copy of a block shares, such as a load resistor of the
        wrong length, shifts every threshold alike and leaves DNL and the yield unchanged,
        and a preamplifier input device of l 0.15 in place of 0.5 raises the offset only
-       1.8 times, which the yield still absorbs (100% with the preamplifier offset scaled
-       3.16 times in the model).
+       1.8 times, which the yield still absorbs. A run of the model by hand on block
+       parameters at tt and 1.62 V gave 100% with the preamplifier offset sigma scaled 1.83
+       times and still 99.68% at 3.16 times.
      - medium
      - The model fault is the width slip of the preamplifier input devices (w 1.2 in place
        of 12), which both raises their mismatch and lowers their gm/ID. The model then gives
-       a yield of 90.15% and a threshold sigma of 11.2 mV at tt and 1.62 V.
+       yields of 90.16% (tt), 87.64% (ss) and 91.29% (ff) at 1.62 V, in the fault runs of
+       the CI run of commit a01ef32.
      - ``preamp_input_width`` fault on the ``dnl_yield`` row.
    * - 19
      - The StrongARM's threshold depends on the state that its latch held before, so an
        offset read from inputs of alternating sign near zero never toggles q.
      - low
      - The comparator offset is the threshold of a rising input after a low decision, which
-       includes half of the state-dependent part (0.5 mV at tt at the comparator input,
-       0.03 mV at the converter input).
+       includes half of the state-dependent part (0.50 mV at tt at the comparator input,
+       about 0.03 mV at the converter input, in the model bench of the CI run of commit
+       a01ef32, schematic).
      - ``model`` bench, comparator runs.
    * - 20
      - At ss the comparator's decision time does not follow one log law from 0.3 mV to
@@ -180,7 +184,8 @@ later work, the column says so and the part stands in ``signoff/pending``.
        decisions by far more than it does over the whole range.
      - low
      - The law is fitted over the whole range, which gives a regeneration constant of 117 ps
-       at ss against 43 ps at tt. It still lies up to 100 ps below the slowest transistor
+       at ss against 43 ps at tt (model bench of the CI run of commit a01ef32, schematic
+       comparator). It still lies up to 100 ps below the slowest transistor
        decisions (0.3 mV at the comparator) and above them between about 1 and 30 mV. The
        specification's decision time is judged on the transistors.
      - ``model`` bench, and the ``decision_time`` row on the extracted slice.
