@@ -12,6 +12,9 @@ vinn inn_source 0 sin(1.2 0.25 2.3meg 0 0 180)
 .option klu
 .tran 0.1n 450n 0 0.5n
 .control
+* xspice lowers trtol from 7 to 1 for the whole circuit once a deck holds an A device. the
+* bridges and the encoder need no finer step than the transistors, so the default is kept.
+set xtrtol=7
 run
 let drawn = -(v(vdd) * i(vsupply) + v(refp_source) * i(vrefp) + v(refn_source) * i(vrefn))
 meas tran average avg drawn from=50n to=450n

@@ -12,6 +12,9 @@ vinn inn_source 0 pwl(0 1.465 40n 1.465 1173.3n 0.935)
 .option klu
 .tran 0.1n 1197n 0 0.5n
 .control
+* xspice lowers trtol from 7 to 1 for the whole circuit once a deck holds an A device. the
+* bridges and the encoder need no finer step than the transistors, so the default is kept.
+set xtrtol=7
 run
 wrdata codes.txt v(clk) v(rst_n) v(code3) v(code2) v(code1) v(code0)
 .endc

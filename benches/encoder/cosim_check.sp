@@ -1,4 +1,4 @@
-LACE encoder cosimulation check through d_cosim and Icarus
+LACE encoder cosimulation check through d_cosim and Verilator
 
 .param vdd=1.8
 
@@ -27,7 +27,7 @@ vt14 t14 0 pwl(0 {vdd} 30n {vdd} 30.1n 0 90n 0 90.1n {vdd} 120n {vdd} 120.1n 0)
 * every bridge and the cosimulation get explicit delays because XSPICE defaults them to 1 ns
 .model to_digital adc_bridge in_low=0.9 in_high=0.9 rise_delay=10p fall_delay=10p
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=10p t_fall=10p
-.model dut d_cosim simulation="ivlng" sim_args=["$ROOT/build/lace_encoder_cosim"] delay=10p
+.model dut d_cosim simulation="$ROOT/build/lace_encoder_cosim.so" delay=10p
 
 ain [clk rst_n t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0]
 + [clk_d rst_n_d t14_d t13_d t12_d t11_d t10_d t9_d t8_d t7_d t6_d t5_d t4_d t3_d t2_d t1_d t0_d] to_digital

@@ -1,8 +1,6 @@
-// a 1 ns precision lets ngspice step back by up to 1 ns after a rejected time point;
-// at 1 ps the Icarus shim reports a time reversal and the run is void.
 `timescale 1ns / 1ns
 
-// one vector each way because vlnggen reorders the ports of a Verilator build
+// one vector each way because vlnggen reorders the ports of a verilator build
 // in = {clk, rst_n, therm[14:0]}
 module lace_encoder_cosim (
     input  [16:0] in,
