@@ -15,7 +15,16 @@ all: build
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 
-build: encoder layout
+build: encoder layout slice
+
+# the quantizer benches simulate the drawn slice from this lighter copy of Magic's extraction
+REDUCED_SLICE := build/reduced/lace_slice.spice
+.PHONY: slice
+slice: $(REDUCED_SLICE)
+
+$(REDUCED_SLICE): build/gds/lace_slice.gds $(wildcard cells/*.spice) lace/reduce.py
+	$(SIGNOFF) extract signoff/lace.toml lace_slice -D slice_netlist=
+	$(PYTHON) -m lace.reduce build/extracted/lace_slice.spice $@
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_SCRIPTS := $(wildcard layout/*.tcl)
