@@ -2,9 +2,12 @@ lace threshold offset of comparator 8
 .param period=10n
 .include include/sources.inc
 
-* differential ramp from -40 mV to +40 mV, 2 mV a cycle
-vinp inp_source 0 pwl(0 1.18 40n 1.18 440n 1.22)
-vinn inn_source 0 pwl(0 1.22 40n 1.22 440n 1.18)
+* differential ramp from -24 mV to +24 mV, 2 mV a cycle
+* the span is 6.5 sigma of the 3.7 mV offset, and a sample beyond it prints no value and fails.
+* the operating point starts every block settled at the first level, so one cycle leads in. the
+* clk rises then see odd millivolts, the grid on which the offsets were read before.
+vinp inp_source 0 pwl(0 1.188 10n 1.188 250n 1.212)
+vinn inn_source 0 pwl(0 1.212 10n 1.212 250n 1.188)
 
 * front end and clock
 xth inp inn track track_b hold_p hold_n vdd 0 lace_th
@@ -170,7 +173,7 @@ cw_q8 q8 0 2.5f
 cw_qb8 qb8 0 2.5f
 
 .save v(inp_source) v(inn_source) v(clk) v(q8) v(vdd)
-.tran 0.1n 460n 0 0.5n
+.tran 0.1n 266n 0 0.5n
 .control
 run
 wrdata offset.txt v(inp_source)-v(inn_source) v(clk) v(q8) v(vdd)
