@@ -5,7 +5,9 @@ import json
 import math
 import os
 import sys
+import threading
 import time as clock
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -17,6 +19,11 @@ DECKS = ROOT / "benches" / "model"
 BOLTZMANN = 1.380649e-23
 MIDDLE = 8
 DRAWS_MIN = 40
+JOBS = 4
+
+# threads only wait on ngspice, and every queued run holds one, so the pool is larger than any
+# set of runs in flight at once
+THREADS = 32
 
 PERIOD = 10e-9
 FIRST_STROBE = 10e-9
@@ -39,7 +46,7 @@ NOMINAL_RAMP = (0.0003, 0.00005, 1e-4)
 
 
 class Environment:
-    def __init__(self, variables=os.environ):
+    def __init__(self, variables=os.environ, jobs=1):
         missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER",
                                      "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_PROCESS") if not variables.get(name)]
         if missing:
@@ -55,6 +62,7 @@ class Environment:
         self.vdd = float(variables["SIGNOFF_VDD"])
         self.temp = float(variables["SIGNOFF_TEMP"])
         self.times = {}
+        self.slots = threading.BoundedSemaphore(jobs)
 
 
 # measurements
@@ -198,9 +206,11 @@ def compose(environment, name, seed=None, parameters=None, instances="", vectors
 
 def simulate(environment, name, folder_name=None, **options):
     folder = environment.folder / (folder_name or name)
-    started = clock.monotonic()
-    spice.run(compose(environment, name, **options), folder)
-    environment.times[folder.name] = clock.monotonic() - started
+    deck = compose(environment, name, **options)
+    with environment.slots:
+        started = clock.monotonic()
+        spice.run(deck, folder)
+        environment.times[folder.name] = clock.monotonic() - started
     return folder
 
 
@@ -363,25 +373,34 @@ def th_nominal(environment):
     return float(gain), float(offset), max(constants)
 
 
-def th_draws(environment, copies, seed):
-    """Gain and offset of separate copies, in runs of up to TH_COPIES with their own seeds."""
+def th_draw_run(environment, run, count, seed):
     sources, stop = th_sources(TH_DRAW_LEVELS)
-    samples = settled_samples(TH_DRAW_LEVELS)
+    instances = sources + "\n" + "\n".join(
+        f"xcopy{n} clk_source inp_source inn_source hold_p{n} hold_n{n} level1 level2 level3 level4 vbn vdd 0 "
+        "th_copy" for n in range(1, count + 1))
+    vectors = " ".join(f"v(hold_p{n})-v(hold_n{n})" for n in range(1, count + 1))
+    folder = simulate(environment, "th_draws", f"th_draws_{run + 1}", seed=seed + run,
+                      parameters={"stop_time": stop}, instances=instances, vectors=vectors)
+    time, columns = traces.read(folder / "th_draws.txt", 2 + count)
     gains, offsets = [], []
-    for run in range(math.ceil(copies / TH_COPIES)):
-        count = min(TH_COPIES, copies - run * TH_COPIES)
-        instances = sources + "\n" + "\n".join(
-            f"xcopy{n} clk_source inp_source inn_source hold_p{n} hold_n{n} level1 level2 level3 level4 vbn vdd 0 "
-            "th_copy" for n in range(1, count + 1))
-        vectors = " ".join(f"v(hold_p{n})-v(hold_n{n})" for n in range(1, count + 1))
-        folder = simulate(environment, "th_draws", f"th_draws_{run + 1}", seed=seed + run,
-                          parameters={"stop_time": stop}, instances=instances, vectors=vectors)
-        time, columns = traces.read(folder / "th_draws.txt", 2 + count)
-        for held in columns[2:]:
-            inputs, helds = held_samples(time, columns[0], columns[1], held, environment.vdd, samples)
-            gain, offset = np.polyfit(inputs, helds, 1)
-            gains.append(float(gain))
-            offsets.append(float(offset))
+    for held in columns[2:]:
+        inputs, helds = held_samples(time, columns[0], columns[1], held, environment.vdd,
+                                     settled_samples(TH_DRAW_LEVELS))
+        gain, offset = np.polyfit(inputs, helds, 1)
+        gains.append(float(gain))
+        offsets.append(float(offset))
+    return gains, offsets
+
+
+def th_draws(environment, copies, seed, pool):
+    """Gain and offset of separate copies, in runs of up to TH_COPIES with their own seeds."""
+    runs = [pool.submit(th_draw_run, environment, run, min(TH_COPIES, copies - run * TH_COPIES), seed)
+            for run in range(math.ceil(copies / TH_COPIES))]
+    gains, offsets = [], []
+    for run in runs:
+        run_gains, run_offsets = run.result()
+        gains += run_gains
+        offsets += run_offsets
     return gains, offsets
 
 
@@ -420,22 +439,29 @@ def comparator_ramps(environment, lows, highs, cycles, common, seed, folder_name
     return thresholds
 
 
-def comparator_offsets(environment, copies, common, seed=None):
-    """Ramps that narrow around each comparator's threshold, one strobe group of up to fifteen at a time."""
+def comparator_group(environment, group, size, common, seed):
+    """Ramps that narrow around the thresholds of one strobe group."""
+    label = "comparator" if seed is None else "comparator_draws"
+    centres = [0.0] * size
+    ramps = COMPARATOR_RAMPS if seed is not None else COMPARATOR_RAMPS + [NOMINAL_RAMP]
+    for stage, (span, step, tolerance) in enumerate(ramps, 1):
+        centres = comparator_ramps(environment, [centre - span for centre in centres],
+                                   [centre + span for centre in centres], round(2 * span / step) + 1, common,
+                                   None if seed is None else seed + group, f"{label}_{group + 1}_{stage}",
+                                   tolerance)
+    return centres
+
+
+def comparator_offsets(environment, copies, common, pool, seed=None):
+    """Thresholds in strobe groups of up to fifteen, the groups side by side."""
     groups = math.ceil(copies / 15)
     sizes = [copies // groups + (index < copies % groups) for index in range(groups)]
-    label = "comparator" if seed is None else "comparator_draws"
+    runs = [pool.submit(comparator_group, environment, group, size, common, seed) for group, size in enumerate(sizes)]
 
     # comparator offsets are read on a 0.5 mV grid and may repeat, but a whole group may not
     offsets, found_groups = [], []
-    for group, size in enumerate(sizes):
-        centres = [0.0] * size
-        ramps = COMPARATOR_RAMPS if seed is not None else COMPARATOR_RAMPS + [NOMINAL_RAMP]
-        for stage, (span, step, tolerance) in enumerate(ramps, 1):
-            centres = comparator_ramps(environment, [centre - span for centre in centres],
-                                       [centre + span for centre in centres], round(2 * span / step) + 1, common,
-                                       None if seed is None else seed + group, f"{label}_{group + 1}_{stage}",
-                                       tolerance)
+    for group, run in enumerate(runs):
+        centres = run.result()
         if seed is not None and any(centres == found[:len(centres)] for found in found_groups):
             raise RuntimeError(f"comparator group {group + 1} drew the offsets of an earlier group")
         found_groups.append(centres)
@@ -520,20 +546,43 @@ def noise(environment, comparator_cm, th_gain, integration):
 # whole run
 
 def characterise(environment, draws, seed, report=print):
+    with ThreadPoolExecutor(max_workers=THREADS) as pool:
+        return characterise_in(environment, draws, seed, report, pool)
+
+
+def characterise_in(environment, draws, seed, report, pool):
+    """Every block run that does not wait for another is started at once. The ones that wait take the
+    common mode that the stage before delivers."""
     temp = int(environment.temp) if environment.temp == int(environment.temp) else environment.temp
     parameters = {"corner": environment.corner, "process": environment.process, "vdd": environment.vdd,
                   "temp": temp, "draws": draws, "seed": seed}
 
-    # nominal blocks, each stage at the common mode that the one before it delivers
-    taps = ladder(environment, 1)[0]
-    gains, linears, offsets, commons = preamp(environment, list(range(1, 17)))
+    # runs that need no other
+    taps_run = pool.submit(ladder, environment, 1)
+    th_run = pool.submit(th_nominal, environment)
+    preamp_run = pool.submit(preamp, environment, list(range(1, 17)))
+    if draws:
+        ladder_draws = pool.submit(ladder, environment, draws, seed_of(seed, "ladder"))
+        th_draw_runs = pool.submit(th_draws, environment, draws, seed_of(seed, "th_draws"), pool)
+        preamp_draws = pool.submit(preamp, environment, [MIDDLE] * draws, seed_of(seed, "preamp"))
+
+    # runs on the common mode of the stage before
+    gains, linears, offsets, commons = preamp_run.result()
     preamp_cm = (commons[MIDDLE - 1] + commons[MIDDLE]) / 2
-    pair_gains, pair_linears, pair_offsets, pair_commons = interp(environment, 1, preamp_cm)
+    pair_run = pool.submit(interp, environment, 1, preamp_cm)
+    if draws:
+        interp_draws = pool.submit(interp, environment, draws, preamp_cm, seed_of(seed, "interp"))
+    pair_gains, pair_linears, pair_offsets, pair_commons = pair_run.result()
     comparator_cm = pair_commons[0]
-    th_gain, th_offset, th_tau = th_nominal(environment)
-    threshold = comparator_offsets(environment, 1, comparator_cm)[0]
+    threshold_run = pool.submit(comparator_offsets, environment, 1, comparator_cm, pool)
+    if draws:
+        comparator_draws = pool.submit(comparator_offsets, environment, draws, comparator_cm, pool,
+                                       seed_of(seed, "comparator_offset"))
+    threshold = threshold_run.result()[0]
     decision = comparator_decision(environment, comparator_cm, threshold)
+    th_gain, th_offset, th_tau = th_run.result()
     noises = noise(environment, comparator_cm, th_gain, decision["integration_s"])
+    taps = taps_run.result()[0]
     report(f"preamplifier output common mode {preamp_cm:.4f} V, pair output common mode {comparator_cm:.4f} V")
     report(f"comparator integration {decision['integration_s'] * 1e12:.1f} ps, decision times (ps) "
            + " ".join(f"{value * 1e12:.1f}" for value in decision["delays_s"]))
@@ -557,16 +606,14 @@ def characterise(environment, draws, seed, report=print):
         return parameters
 
     # mismatch draws
-    parameters["ladder"]["tap_draws_v"] = [[float(value) for value in row]
-                                           for row in ladder(environment, draws, seed_of(seed, "ladder"))]
-    th_gains, th_offsets = th_draws(environment, draws, seed_of(seed, "th_draws"))
+    parameters["ladder"]["tap_draws_v"] = [[float(value) for value in row] for row in ladder_draws.result()]
+    th_gains, th_offsets = th_draw_runs.result()
     parameters["th"].update(gain_draws=th_gains, offset_draws_v=th_offsets)
-    draw_gains, _, draw_offsets, draw_commons = preamp(environment, [MIDDLE] * draws, seed_of(seed, "preamp"))
+    draw_gains, _, draw_offsets, draw_commons = preamp_draws.result()
     parameters["preamp"].update(offset_draws_v=draw_offsets, cm_draws_v=draw_commons, gain_draws=draw_gains)
-    draw_gains, _, draw_offsets, _ = interp(environment, draws, preamp_cm, seed_of(seed, "interp"))
+    draw_gains, _, draw_offsets, _ = interp_draws.result()
     parameters["interp"].update(offset_draws_v=draw_offsets, gain_draws=draw_gains)
-    parameters["comparator"]["offset_draws_v"] = comparator_offsets(environment, draws, comparator_cm,
-                                                                    seed_of(seed, "comparator_offset"))
+    parameters["comparator"]["offset_draws_v"] = comparator_draws.result()
     for block, key in (("preamp", "offset_draws_v"), ("interp", "offset_draws_v"), ("th", "offset_draws_v")):
         distinct(parameters[block][key], f"{block}.{key}")
     return parameters
@@ -584,12 +631,15 @@ def main(argv=None):
                         help=f"mismatch draws a block, 0 or {DRAWS_MIN} or more")
     parser.add_argument("--seed", type=int, required=True)
     parser.add_argument("--out", required=True)
+    parser.add_argument("--jobs", type=int, default=JOBS, help="ngspice runs at once, each on one thread")
     arguments = parser.parse_args(argv)
     if 0 < arguments.draws < DRAWS_MIN or arguments.draws < 0:
         parser.error(f"--draws must be 0 or at least {DRAWS_MIN}")
+    if arguments.jobs < 1:
+        parser.error("--jobs must be at least 1")
     started = clock.monotonic()
     try:
-        environment = Environment()
+        environment = Environment(jobs=arguments.jobs)
         parameters = characterise(environment, arguments.draws, arguments.seed,
                                   report=lambda text: print(text, file=sys.stderr))
     except (RuntimeError, traces.TraceError) as error:

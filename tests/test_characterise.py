@@ -1,3 +1,7 @@
+import threading
+import time
+from concurrent.futures import ThreadPoolExecutor
+
 import numpy as np
 import pytest
 
@@ -233,3 +237,51 @@ def test_repeated_draws_fail():
     characterise.distinct([0.001, 0.002, 0.003], "offsets")
     with pytest.raises(RuntimeError):
         characterise.distinct([0.001, 0.002, 0.001, 0.002], "offsets")
+
+
+def test_runs_beyond_the_jobs_wait(tmp_path, monkeypatch):
+    variables = {"SIGNOFF_HEADER": __file__, "SIGNOFF_NETLIST": __file__, "SIGNOFF_DIR": str(tmp_path),
+                 "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27", "SIGNOFF_PROCESS": "tt"}
+    environment = characterise.Environment(variables, jobs=2)
+    lock = threading.Lock()
+    running, most = [0], [0]
+
+    def run(deck, folder):
+        with lock:
+            running[0] += 1
+            most[0] = max(most[0], running[0])
+        time.sleep(0.05)
+        with lock:
+            running[0] -= 1
+
+    monkeypatch.setattr(characterise.spice, "run", run)
+    with ThreadPoolExecutor(max_workers=8) as pool:
+        for done in [pool.submit(characterise.simulate, environment, "ladder", f"run_{n}", instances="x", vectors="v")
+                     for n in range(6)]:
+            done.result()
+    assert most[0] == 2
+    assert len(environment.times) == 6
+
+
+def test_groups_that_end_out_of_order_keep_their_order(environment, monkeypatch):
+    def group(environment, number, size, common, seed):
+        time.sleep(0.03 * (3 - number))
+        return [number * 0.001 + index * 1e-5 for index in range(size)]
+
+    monkeypatch.setattr(characterise, "comparator_group", group)
+    with ThreadPoolExecutor(max_workers=8) as pool:
+        offsets = characterise.comparator_offsets(environment, 40, 0.9, pool, seed=1)
+    assert offsets == pytest.approx([number * 0.001 + index * 1e-5 for number, size in enumerate([14, 13, 13])
+                                     for index in range(size)])
+
+
+def test_a_failed_run_stops_the_characterisation(environment, monkeypatch):
+    def group(environment, number, size, common, seed):
+        if number == 1:
+            raise traces.TraceError("comparator 3: no transition")
+        return [0.001] * size
+
+    monkeypatch.setattr(characterise, "comparator_group", group)
+    with ThreadPoolExecutor(max_workers=8) as pool:
+        with pytest.raises(traces.TraceError):
+            characterise.comparator_offsets(environment, 40, 0.9, pool, seed=1)
