@@ -1,6 +1,7 @@
 """The agreement bench: the model's fifteen thresholds at tt against the transistors'."""
 
 import os
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -25,11 +26,12 @@ def main():
     if not header or not netlist:
         raise SystemExit("SIGNOFF_HEADER or SIGNOFF_NETLIST is not set: the agreement bench runs under signoff")
 
-    # model thresholds from nominal block runs, no mismatch
-    parameters = characterise(folder, 0, 0)
+    # the nominal block runs for the model, with no mismatch, beside the quantizer runs
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        model_run = pool.submit(characterise, folder, 0, 0)
+        measured = thresholds.transistor_thresholds(header, netlist, folder / "quantizer")
+        parameters = model_run.result()
     predicted = model.thresholds(model.Instances.nominal(parameters))[0]
-
-    measured = thresholds.transistor_thresholds(header, netlist, folder / "quantizer")
     largest, error = largest_difference(predicted, measured)
     print("# comparator  model (LSB)  transistors (LSB)  difference (LSB)")
     for index in range(model.COMPARATORS):

@@ -4,6 +4,7 @@ import math
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -25,6 +26,11 @@ SETTLING = 1
 WINDOW = (-1, 0, 1, 2)
 REPEATED = 1
 BENCHES = ROOT / "benches/agreement"
+
+# each staircase is cut into parts that run side by side, each part with its own lead-in
+COARSE_PARTS = 2
+FINE_PARTS = 4
+JOBS = 4
 
 
 def staircase(levels):
@@ -135,52 +141,84 @@ def zero_crossing(levels, outputs, comparator):
     return levels[index] + (levels[index + 1] - levels[index]) * -low / (high - low)
 
 
+def split(items, parts):
+    """Consecutive parts of nearly equal length, the longer ones first."""
+    size, extra = divmod(len(items), parts)
+    found, start = [], 0
+    for index in range(parts):
+        stop = start + size + (index < extra)
+        found.append(items[start:stop])
+        start = stop
+    return found
+
+
 def coarse_levels():
     top = math.ceil(SPAN / COARSE_STEP - 0.5)
     return [round((index + 0.5) * COARSE_STEP, 7) for index in range(-top - 1, top + 1)]
 
 
-def fine_plan(estimates):
+def coarse_plans():
+    """The coarse staircase in parts, each led in at its own first level."""
+    return [[part[0]] * LEAD_IN + part for part in split(coarse_levels(), COARSE_PARTS)]
+
+
+def fine_plans(estimates):
     """Four fine levels around each estimate, upward after a settling cycle, and one window repeated downward.
 
-    Returns the level of every cycle and, for every cycle that is read, its comparator (0 for the
-    settling cycles) and its window (the repeat is window 2).
+    The comparators are shared out in order between the parts, and the repeat closes the last part,
+    so that it follows a full-scale jump from the window of comparator 15. Each part gives the level
+    of every cycle and, for every cycle that is read, its comparator (0 for the settling cycles) and
+    its window (the repeat is window 2).
     """
     windows = []
     for estimate in estimates:
         low = math.floor(round(estimate / FINE_STEP, 6)) * FINE_STEP
         windows.append([round(low + step * FINE_STEP, 7) for step in WINDOW])
-    blocks = [(comparator, 1, window) for comparator, window in enumerate(windows, 1)]
-    blocks.append((REPEATED, 2, windows[REPEATED - 1][::-1]))
-    levels, owners, passes = [], [], []
-    for comparator, visit, window in blocks:
-        settling = LEAD_IN if not levels else SETTLING
-        levels += [window[0]] * settling + window
-        owners += [0] * settling + [comparator] * len(window)
-        passes += [0] * settling + [visit] * len(window)
-    return levels, np.array(owners), np.array(passes)
+    groups = split([(comparator, 1, window) for comparator, window in enumerate(windows, 1)], FINE_PARTS)
+    if REPEATED not in [comparator for comparator, _, _ in groups[0]]:
+        raise RuntimeError(f"comparator {REPEATED} must be read in the first part")
+    groups[-1].append((REPEATED, 2, windows[REPEATED - 1][::-1]))
+    plans = []
+    for group in groups:
+        levels, owners, passes = [], [], []
+        for comparator, visit, window in group:
+            settling = LEAD_IN if not levels else SETTLING
+            levels += [window[0]] * settling + window
+            owners += [0] * settling + [comparator] * len(window)
+            passes += [0] * settling + [visit] * len(window)
+        plans.append((levels, np.array(owners), np.array(passes)))
+    return plans
 
 
-def measure(header, netlist, folder):
+def run_parts(pool, header, netlist, folder, name, plans, analog=False):
+    """Runs one staircase deck for each plan side by side, and reads each once all have ended."""
+    folders = [Path(folder) / f"{name}_{index}" for index in range(1, len(plans) + 1)]
+    runs = [pool.submit(spice.run, deck(BENCHES / f"{name}.sp", header, netlist, plan), part)
+            for plan, part in zip(plans, folders)]
+    for run in runs:
+        run.result()
+    return [samples(part / "therm.txt", plan, analog) for plan, part in zip(plans, folders)]
+
+
+def measure(header, netlist, folder, jobs=JOBS):
     """The fifteen thresholds, and comparator REPEATED's threshold approached from above."""
-    folder = Path(folder)
     for body in ("coarse.sp", "fine.sp"):
         check_definitions(netlist, BENCHES / body)
 
-    coarse = coarse_levels()
-    plan = [coarse[0]] * LEAD_IN + coarse
-    spice.run(deck(BENCHES / "coarse.sp", header, netlist, plan), folder / "coarse")
-    bits, outputs = samples(folder / "coarse/therm.txt", plan, analog=True)
-    bits, outputs = bits[LEAD_IN:], outputs[LEAD_IN:]
-    estimates = []
-    for index in range(COMPARATORS):
-        bracket(coarse, bits[:, index], index + 1)
-        estimates.append(zero_crossing(coarse, outputs[:, index], index + 1))
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        parts = run_parts(pool, header, netlist, folder, "coarse", coarse_plans(), analog=True)
+        bits = np.concatenate([part_bits[LEAD_IN:] for part_bits, _ in parts])
+        outputs = np.concatenate([part_outputs[LEAD_IN:] for _, part_outputs in parts])
+        coarse = coarse_levels()
+        estimates = []
+        for index in range(COMPARATORS):
+            bracket(coarse, bits[:, index], index + 1)
+            estimates.append(zero_crossing(coarse, outputs[:, index], index + 1))
 
-    levels, owners, passes = fine_plan(estimates)
-    spice.run(deck(BENCHES / "fine.sp", header, netlist, levels), folder / "fine")
-    bits = samples(folder / "fine/therm.txt", levels)
-    return thresholds(np.array(levels), owners, passes, bits)
+        plans = fine_plans(estimates)
+        bits = np.concatenate(run_parts(pool, header, netlist, folder, "fine", [levels for levels, _, _ in plans]))
+    levels, owners, passes = (np.concatenate(columns) for columns in zip(*plans))
+    return thresholds(levels, owners, passes, bits)
 
 
 def thresholds(levels, owners, passes, bits):

@@ -48,6 +48,23 @@ def column(comparator):
     return 2 * (2 + comparator - 1) + 1
 
 
+def fine_rows(comparator, visit=1):
+    """The fine part that reads comparator in window visit, and its rows in that part's file."""
+    for index, (_, owners, passes) in enumerate(thresholds.fine_plans(EXPECTED), 1):
+        rows = np.nonzero((owners == comparator) & (passes == visit))[0] + 1
+        if len(rows):
+            return f"fine_{index}", rows
+    raise AssertionError(f"comparator {comparator} is read in no part")
+
+
+def coarse_row(level):
+    """The coarse part that holds level, and the row that reads its decision."""
+    for index, plan in enumerate(thresholds.coarse_plans(), 1):
+        if level in plan[thresholds.LEAD_IN:]:
+            return f"coarse_{index}", plan.index(level, thresholds.LEAD_IN) + 1
+    raise AssertionError(f"no coarse part holds {level}")
+
+
 def test_known_thresholds(tmp_path, netlist, monkeypatch):
     simulator(monkeypatch)
     found = thresholds.transistor_thresholds("header.spice", netlist, tmp_path)
@@ -58,16 +75,38 @@ def test_repeated_window_is_read_downward(tmp_path, netlist, monkeypatch):
     simulator(monkeypatch)
     _, repeated = thresholds.measure("header.spice", netlist, tmp_path)
     assert repeated == pytest.approx(EXPECTED[thresholds.REPEATED - 1], abs=1e-9)
-    levels, owners, passes = thresholds.fine_plan(EXPECTED)
-    downward = np.array(levels)[passes == 2]
+    levels, owners, passes = thresholds.fine_plans(EXPECTED)[-1]
+    levels = np.array(levels)
+    downward = levels[passes == 2]
     assert np.all(np.diff(downward) < 0)
-    assert np.all(np.diff(np.array(levels)[(owners == 15) & (passes == 1)]) > 0)
+    assert np.all(np.diff(levels[(owners == 15) & (passes == 1)]) > 0)
+
+    # the repeat follows comparator 15 after its settling cycle, a full-scale jump down
+    first = np.nonzero(passes == 2)[0][0]
+    assert levels[first - 1] == downward[0] and owners[first - 1] == 0
+    assert levels[first - 2] - downward[0] > 0.8
+
+
+def test_parts_share_out_every_level_once():
+    coarse = [level for plan in thresholds.coarse_plans() for level in plan[thresholds.LEAD_IN:]]
+    assert coarse == thresholds.coarse_levels()
+    plans = thresholds.fine_plans(EXPECTED)
+    assert len(plans) == thresholds.FINE_PARTS
+    read = [comparator for _, owners, passes in plans for comparator in owners[passes == 1]]
+    assert read == [comparator for comparator in range(1, 16) for _ in thresholds.WINDOW]
+    assert all(list(passes[:thresholds.LEAD_IN]) == [0] * thresholds.LEAD_IN for _, _, passes in plans)
+
+
+def test_split_keeps_order_and_length():
+    assert thresholds.split(list(range(7)), 3) == [[0, 1, 2], [3, 4], [5, 6]]
+    assert thresholds.split(list(range(4)), 4) == [[0], [1], [2], [3]]
 
 
 def test_decks_begin_with_header_and_netlist(tmp_path, netlist, monkeypatch):
     decks = simulator(monkeypatch)
     thresholds.transistor_thresholds("/kit/header.spice", netlist, tmp_path)
-    for name in ("coarse", "fine"):
+    assert sorted(decks) == ["coarse_1", "coarse_2", "fine_1", "fine_2", "fine_3", "fine_4"]
+    for name in decks:
         lines = decks[name].split("\n")
         assert lines[1:3] == [".include /kit/header.spice", f".include {netlist}"]
         included = [line.split()[1] for line in lines if line.startswith(".include")]
@@ -114,7 +153,7 @@ def test_inverted_comparator_fails():
 @pytest.mark.parametrize("level", [0.0, 1.8])
 def test_stuck_comparator_fails(tmp_path, netlist, monkeypatch, level):
     def stuck(name, table):
-        if name == "coarse":
+        if name.startswith("coarse"):
             table[:, column(5)] = level
         return table
     simulator(monkeypatch, stuck)
@@ -123,9 +162,11 @@ def test_stuck_comparator_fails(tmp_path, netlist, monkeypatch, level):
 
 
 def test_non_monotonic_coarse_comparator_fails(tmp_path, netlist, monkeypatch):
+    part, row = coarse_row(0.30625)
+
     def bounce(name, table):
-        if name == "coarse":
-            table[70, column(3)] = 0.0
+        if name == part:
+            table[row, column(3)] = 0.0
         return table
     simulator(monkeypatch, bounce)
     with pytest.raises(traces.TraceError, match="comparator 3: not monotonic"):
@@ -133,11 +174,10 @@ def test_non_monotonic_coarse_comparator_fails(tmp_path, netlist, monkeypatch):
 
 
 def test_non_monotonic_fine_comparator_fails(tmp_path, netlist, monkeypatch):
-    levels, owners, passes = thresholds.fine_plan(EXPECTED)
-    rows = np.nonzero((owners == 9) & (passes == 1))[0] + 1
+    part, rows = fine_rows(9)
 
     def chatter(name, table):
-        if name == "fine":
+        if name == part:
             table[rows, column(9)] = [0.0, 1.8, 0.0, 1.8]
         return table
     simulator(monkeypatch, chatter)
@@ -146,11 +186,10 @@ def test_non_monotonic_fine_comparator_fails(tmp_path, netlist, monkeypatch):
 
 
 def test_no_flip_in_fine_window_fails(tmp_path, netlist, monkeypatch):
-    levels, owners, passes = thresholds.fine_plan(EXPECTED)
-    rows = np.nonzero((owners == 12) & (passes == 1))[0] + 1
+    part, rows = fine_rows(12)
 
     def high(name, table):
-        if name == "fine":
+        if name == part:
             table[rows, column(12)] = 1.8
         return table
     simulator(monkeypatch, high)
@@ -159,13 +198,13 @@ def test_no_flip_in_fine_window_fails(tmp_path, netlist, monkeypatch):
 
 
 def test_repeat_that_disagrees_fails(tmp_path, netlist, monkeypatch):
-    levels, owners, passes = thresholds.fine_plan(EXPECTED)
-    upward = np.nonzero((owners == thresholds.REPEATED) & (passes == 1))[0] + 1
-    downward = np.nonzero(passes == 2)[0] + 1
+    upward_part, upward = fine_rows(thresholds.REPEATED)
+    downward_part, downward = fine_rows(thresholds.REPEATED, 2)
 
     def shifted(name, table):
-        if name == "fine":
+        if name == upward_part:
             table[upward, column(thresholds.REPEATED)] = [0.0, 1.8, 1.8, 1.8]
+        if name == downward_part:
             table[downward, column(thresholds.REPEATED)] = [1.8, 0.0, 0.0, 0.0]
         return table
     simulator(monkeypatch, shifted)
@@ -174,9 +213,11 @@ def test_repeat_that_disagrees_fails(tmp_path, netlist, monkeypatch):
 
 
 def test_mid_rail_bit_fails(tmp_path, netlist, monkeypatch):
+    part, rows = fine_rows(7)
+
     def middle(name, table):
-        if name == "fine":
-            table[30, column(7)] = 0.9
+        if name == part:
+            table[rows[1], column(7)] = 0.9
         return table
     simulator(monkeypatch, middle)
     with pytest.raises(traces.TraceError, match="comparator 7 is at 0.900 V"):

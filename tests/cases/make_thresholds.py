@@ -33,15 +33,17 @@ def table(levels, analog):
 
 
 def main():
+    outputs = []
+    for index, plan in enumerate(thresholds.coarse_plans(), 1):
+        path = HERE / f"thresholds_coarse_{index}.txt"
+        np.savetxt(path, table(plan, analog=True), fmt="%.6e")
+        outputs.append(thresholds.samples(path, plan, analog=True)[1][thresholds.LEAD_IN:])
+    outputs = np.concatenate(outputs)
     coarse = thresholds.coarse_levels()
-    plan = [coarse[0]] * thresholds.LEAD_IN + coarse
-    np.savetxt(HERE / "thresholds_coarse.txt", table(plan, analog=True), fmt="%.6e")
-
-    _, outputs = thresholds.samples(HERE / "thresholds_coarse.txt", plan, analog=True)
-    estimates = [thresholds.zero_crossing(coarse, outputs[thresholds.LEAD_IN:, index], index + 1)
+    estimates = [thresholds.zero_crossing(coarse, outputs[:, index], index + 1)
                  for index in range(thresholds.COMPARATORS)]
-    levels, _, _ = thresholds.fine_plan(estimates)
-    np.savetxt(HERE / "thresholds_fine.txt", table(levels, analog=False), fmt="%.6e")
+    for index, (levels, _, _) in enumerate(thresholds.fine_plans(estimates), 1):
+        np.savetxt(HERE / f"thresholds_fine_{index}.txt", table(levels, analog=False), fmt="%.6e")
 
 
 if __name__ == "__main__":
