@@ -173,6 +173,8 @@ cw_q8 q8 0 2.5f
 cw_qb8 qb8 0 2.5f
 
 .save v(inp_source) v(inn_source) v(clk) v(q8) v(vdd)
+* klu takes a quarter off the run with the same threshold
+.option klu
 .tran 0.1n 266n 0 0.5n
 .control
 run

@@ -1,0 +1,239 @@
+CI budget
+=========
+
+CI runs ``signoff run`` whole on ``signoff/lace.toml`` and ``signoff/lace_core.toml``, with up
+to eight runs at once on eight cores and then the planted faults, each of which reruns its row
+at every corner. The run must end within 30 minutes on eight cores, its simulations must add
+up to at most 200 CPU minutes, and no single run may take more than 10 minutes in the whole
+run. The long benches meet this through five changes, none of which drops or eases a row,
+corner, temperature, sample count or limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 74
+
+   * - Bench
+     - Change
+   * - ramp, ramp150, power
+     - The encoder runs in d_cosim as a Verilator build, and the deck keeps ngspice's default
+       truncation tolerance (``set xtrtol=7``).
+   * - every quantizer bench
+     - The drawn slice is simulated from a reduced copy of Magic's extraction.
+   * - offset
+     - The sweep covers +-24 mV in place of +-40 mV, at the same 2 mV a cycle and on the same
+       grid, after one lead-in cycle in place of four.
+   * - model
+     - The block decks run side by side, four ngspice runs at a time.
+   * - agreement
+     - The coarse staircase runs in two parts and the fine windows in four, side by side, with
+       the model's nominal block runs beside the coarse parts.
+
+Encoder cosimulation
+--------------------
+
+``make encoder`` builds ``build/lace_encoder_cosim.so`` with ngspice's ``vlnggen`` script, which
+runs Verilator on ``rtl/lace_encoder.sv`` and the wrapper ``benches/encoder/lace_encoder_cosim.v``.
+The wrapper has one input vector and one output vector, because ``vlnggen`` reorders the ports of
+a Verilator build. The bridges and the sampling of ``code[3:0]`` by ``lace.ramp`` are unchanged.
+Verilator simulates two states, so an unknown bit can no longer leave the encoder. The reset
+state is checked in Icarus by the encoder bench (row logic_reset), and ``lace.ramp`` still fails a
+run on any code bit that is mid-rail at a sampling instant.
+
+XSPICE lowers ngspice's truncation tolerance ``trtol`` from 7 to 1 for the whole circuit as soon
+as a deck holds an ``A`` device. The decks that hold the encoder set the control variable
+``xtrtol`` to 7 before ``run``, so their transistors are integrated as in every bench without the
+encoder. The bridges and the encoder are digital and need no finer step.
+
+``tests/test_cosim.py`` runs ``benches/encoder/cosim_check.sp`` on the built library: eight codes
+must match the codes written in the deck, and the same deck with the
+output bits swapped must fail.
+
+Reduced slice
+-------------
+
+``make slice`` takes Magic's extraction of ``lace_slice`` (``signoff extract`` with
+``slice_netlist`` set empty, which gives Magic's own netlist) and writes
+``build/reduced/lace_slice.spice`` with ``python3 -m lace.reduce``. The slice's entry in
+``signoff/lace.toml`` points at that file, and signoff checks that it matches the schematic and
+holds at least half of Magic's capacitance. The reduction works on the netlist's topology alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Step
+     - Rule
+   * - shorted devices
+     - A device whose terminals are all on one net is dropped.
+   * - parallel parts
+     - Transistors on the same four nets (drain and source in either order) with the same
+       model, length, finger width and other parameters become one device with ``nf`` equal to
+       the number of fingers. Width, areas and perimeters are added, oriented as the first part.
+   * - small capacitors
+     - A capacitor under 0.1 fF is moved to ``vss`` at both of its ends, so every net keeps its
+       total capacitance. Capacitors between one pair of nets are added into one.
+
+On the slice as drawn, 79 devices become 56 (12 shorted dummies dropped, 11 parts joined into
+the nf devices of the schematics) and 229 capacitors become 153 (76 moved to ``vss``).
+
+The figures below compare Magic's netlist with the reduced one, with the rest of the quantizer
+as schematics, in the bench decks that signoff wrote, run by hand with one thread.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - Magic's netlist
+     - Reduced
+     - CPU (s), Magic's / reduced
+   * - decision time at ss, -40 C, the two polarities (ns)
+     - 0.7447, 0.9500
+     - 0.7706, 0.9486
+     - 24.7 / 10.9
+   * - the same at ``reltol=1e-4`` (ns)
+     - 0.7483, 0.9337
+     - 0.7461, 0.9316
+     - 50.6 / 29.2
+   * - kickback at ss, worst tap 12 (mV)
+     - 4.016
+     - 4.112
+     - 18.1 / 12.8
+   * - the same at ``reltol=1e-4`` (mV)
+     - 3.956
+     - 4.025
+     - 57.4 / 30.7
+   * - ramp, first 200 ns at tt, Verilator encoder: iterations, time points
+     - 7238, 1760
+     - 7249, 1757
+     - 28.4 / 14.9
+
+At the default tolerance the faster decision moves by 26 ps, but at ``reltol=1e-4`` the two
+netlists agree within 2.2 ps, while the tolerance alone moves Magic's netlist by 17 ps. The
+difference is therefore the integration error of the default tolerance. The kickback moves by
+1.7% at the tighter tolerance, all of it from joining parts. The kit's model gives one device of
+two fingers 0.43% more drain current and 0.23% more gm than two separate one-finger devices at
+the same bias (nfet_01v8_lvt, w 6 um a finger, l 0.5 um, 1.1 V gate, ss, -40 C), and the
+schematics model these devices in the joined form. Dropping the small capacitors in place of
+moving them gave 0.7682 and 0.9474 ns.
+
+Offset bench
+------------
+
+The offset bench reads one threshold on a rising ramp of 2 mV a cycle. The ramp now spans
++-24 mV, which is 6.5 times the 3.7 mV offset sigma, and starts after one cycle, since the
+operating point settles every block at the first level. Its levels at the clk rises are odd
+millivolts, as before, so every sample reads the same value. A sample whose threshold lies
+outside the ramp prints no value and fails the run. Two samples at each temperature read
+-1.99 and 2.01 mV before and after (runs ``signoff sim -j 1 signoff/lace.toml offset
+--samples 2``).
+
+Model and agreement benches
+---------------------------
+
+``lace.characterise`` starts every block run that waits for no other at once: the ladder, the
+track-and-hold, the sixteen preamplifiers and all mismatch runs that need no common mode. The
+interpolating pairs follow the preamplifiers' common mode, and the comparators that of the
+pairs. The eight track-and-hold draw decks and the three comparator groups run side by side. A
+semaphore holds ngspice to four runs at once (``--jobs``), each on one thread. Seeds, decks and
+the order of the results are unchanged, and the model bench at ss gave the same figures to the
+last digit.
+
+The agreement bench runs the coarse staircase as two parts of 43 levels, each led in by two
+cycles at its first level, and the fine windows as four parts: comparators 1 to 4, 5 to 8, 9
+to 12 and 13 to 15, the last part closed by the downward repeat of comparator 1's window after
+the full-scale jump from comparator 15's. The resolution (1.25 mV fine step, about 0.02 LSB)
+and the settling check are unchanged.
+
+CPU time
+--------
+
+Each figure is the user CPU time of one ``signoff sim`` of the bench at its slowest corner on
+an otherwise shared machine, before (commit a4508c4) and after this change, with one thread a
+run. The quantizer benches simulate the extracted slice, the offset and model benches the
+schematic blocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 20 14 14 30
+
+   * - Bench
+     - Run
+     - Before (s)
+     - After (s)
+     - Figure, before and after
+   * - ramp
+     - ss
+     - RAMP_BEFORE
+     - 131.9
+     - 0 and 0 missing codes
+   * - ramp150
+     - ss
+     - RAMP150_BEFORE
+     - 163.1
+     - 0 and 0 missing codes
+   * - power
+     - tt
+     - 145.1
+     - 41.2
+     - 3.2009 and 3.2026 mW
+   * - decision
+     - ss, -40 C
+     - 37.5
+     - 12.8
+     - 0.9500 and 0.9486 ns, 0 and 0 wrong decisions
+   * - kickback
+     - ss
+     - 31.0
+     - 16.3
+     - 4.016 and 4.112 mV
+   * - offset
+     - tt, 1.62 V, a sample
+     - 18.8
+     - 12.2
+     - equal samples
+   * - model
+     - ss
+     - 129.3 (134 s wall)
+     - 160.2 (48 s wall)
+     - 100% DNL yield, 24.591 dB, equal figures
+   * - agreement
+     - tt
+     - AGREEMENT_BEFORE
+     - 309.5 (118 s wall)
+     - AGREEMENT_FIGURES
+
+The model and agreement benches take more CPU time side by side than in series, because four to
+five ngspice runs share the machine.
+
+Failure notes
+-------------
+
+Cosimulation tightened the whole circuit's time step
+   The ramp took twice the time points of the same deck without the encoder. ngspice prints
+   "Reducing trtol to 1 for xspice 'A' devices" and applies it to every device. On the first
+   200 ns of the ramp at tt the deck took 14731 iterations and 4104 time points, and 7238 and
+   1760 with ``set xtrtol=7``, which cut its CPU time from 58.7 to 38.5 s.
+
+Icarus shim cost at every time point
+   With ``xtrtol=7`` the Icarus encoder still cost a third of the run (38.5 s against 28.4 s
+   for a Verilator build at the same 7238 iterations), because d_cosim hands every accepted time
+   point to the Icarus thread. A Verilator build without delays evaluates only when an input
+   changes. Reading ``code[3:0]`` from the event nodes with ``eprvcd`` in place of the
+   ``dac_bridge`` instances saved 2% and was not kept.
+
+Extracted slice cost in its parts and dummies
+   Magic's netlist carries every finger as its own transistor and every dummy, which doubled
+   the device evaluations of each slice against its schematic. The decision deck at ss took
+   24.7 s with Magic's netlist, 23.2 s without the shorted devices and 15.3 s with the parts
+   joined as well.
+
+Offset samples on a shifted grid
+   The first shortened offset ramp started its rise at 15 ns, which put the clk rises on even
+   millivolts, and every sample read 1 mV away from its earlier value. Starting the rise at
+   10 ns restores the odd-millivolt grid and the earlier values.
+
+Reduced netlist needs an extraction that ignores it
+   ``signoff extract`` on ``signoff/lace.toml`` refuses to run while the slice's ``extracted``
+   file is missing. The path is therefore the entry ``slice_netlist`` of ``[vars]``, and
+   ``make slice`` extracts with ``-D slice_netlist=``, which gives Magic's netlist.
