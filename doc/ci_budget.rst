@@ -21,7 +21,7 @@ corner, temperature, sample count or limit.
      - The drawn slice is simulated from a reduced copy of Magic's extraction.
    * - offset
      - The sweep covers +-24 mV in place of +-40 mV, at the same 2 mV a cycle and on the same
-       grid, after one lead-in cycle in place of four.
+       grid, after one lead-in cycle in place of four, and the deck solves with KLU.
    * - model
      - The block decks run side by side, four ngspice runs at a time.
    * - agreement
@@ -42,7 +42,9 @@ run on any code bit that is mid-rail at a sampling instant.
 XSPICE lowers ngspice's truncation tolerance ``trtol`` from 7 to 1 for the whole circuit as soon
 as a deck holds an ``A`` device. The decks that hold the encoder set the control variable
 ``xtrtol`` to 7 before ``run``, so their transistors are integrated as in every bench without the
-encoder. The bridges and the encoder are digital and need no finer step.
+encoder. The bridges and the encoder are digital and need no finer step. On the first 200 ns of
+the ramp at tt with the reduced slice, the bridges and the encoder then add 2% to the Newton
+iterations (7249 against 7112 with neither), so the breakpoints that their events set cost little.
 
 ``tests/test_cosim.py`` runs ``benches/encoder/cosim_check.sp`` on the built library: eight codes
 must match the codes written in the deck, and the same deck with the
@@ -124,7 +126,8 @@ The offset bench reads one threshold on a rising ramp of 2 mV a cycle. The ramp 
 +-24 mV, which is 6.5 times the 3.7 mV offset sigma, and starts after one cycle, since the
 operating point settles every block at the first level. Its levels at the clk rises are odd
 millivolts, as before, so every sample reads the same value. A sample whose threshold lies
-outside the ramp prints no value and fails the run. Two samples at each temperature read
+outside the ramp prints no value and fails the run. KLU took a run from 10.2 to 7.5 s with the
+same threshold, and a 1 ns largest step in place of 0.5 ns saved 12% more and was not taken. Two samples at each temperature read
 -1.99 and 2.01 mV before and after (runs ``signoff sim -j 1 signoff/lace.toml offset
 --samples 2``).
 
@@ -164,12 +167,12 @@ schematic blocks.
      - Figure, before and after
    * - ramp
      - ss
-     - RAMP_BEFORE
+     - 706.5
      - 131.9
      - 0 and 0 missing codes
    * - ramp150
      - ss
-     - RAMP150_BEFORE
+     - 572.9
      - 163.1
      - 0 and 0 missing codes
    * - power
@@ -190,7 +193,7 @@ schematic blocks.
    * - offset
      - tt, 1.62 V, a sample
      - 18.8
-     - 12.2
+     - 7.8
      - equal samples
    * - model
      - ss
@@ -199,12 +202,35 @@ schematic blocks.
      - 100% DNL yield, 24.591 dB, equal figures
    * - agreement
      - tt
-     - AGREEMENT_BEFORE
+     - 400.7 (402 s wall)
      - 309.5 (118 s wall)
-     - AGREEMENT_FIGURES
+     - 0.0141 and 0.0141 LSB
 
 The model and agreement benches take more CPU time side by side than in series, because four to
-five ngspice runs share the machine.
+five ngspice runs share the machine. The ramp took 137.7 s at tt and 126.3 s at ff, each with no
+missing code. The decision bench at every corner and both temperatures gave 0.3696 to 0.9486 ns
+and no wrong decision.
+
+Planted faults
+--------------
+
+Each fault keeps its target. bias_diode_width and th_switch_phase rerun decision_errors, six
+decision runs each, which now take 90 and 87 s in all (``signoff run -j 1 signoff/lace.toml
+--only faults``), and which found 4 wrong decisions at ss and -40 C and 2 at tt and -40 C.
+preamp_input_width reruns the model bench at each corner, side by side as above. On a copy with
+its patch, the model bench at tt gave a DNL yield of 90.16% (``signoff sim signoff/lace.toml
+model --corner tt``, 54 s), as before.
+
+Projected CI
+------------
+
+Summed from the runs above, with the slowest corner standing in for the corners that were not
+run and about 5 minutes for the flow and the core's decision runs, the simulations of a whole CI
+run come to about 55 CPU minutes alone, faults included. The same sum over the runs before comes
+to about 125 minutes. The largest shares are the model runs with the model fault (about 18
+minutes), the ramp150 runs (8), the offset samples (8) and the ramps (7). No run takes more than
+3 minutes alone, so even at three times that in a loaded run each stays inside its 10-minute
+share and the 20-minute limit of the ramps.
 
 Failure notes
 -------------
