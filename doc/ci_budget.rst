@@ -46,9 +46,9 @@ encoder. The bridges and the encoder are digital and need no finer step. On the 
 the ramp at tt with the reduced slice, the bridges and the encoder then add 2% to the Newton
 iterations (7249 against 7112 with neither), so the breakpoints that their events set cost little.
 
-``tests/test_cosim.py`` runs ``benches/encoder/cosim_check.sp`` on the built library: eight codes
-must match the codes written in the deck, and the same deck with the
-output bits swapped must fail.
+``tests/test_cosim.py`` runs ``benches/encoder/cosim_check.sp`` on the built library. Eight codes
+must match the codes written in the deck, and the same deck with the output bits swapped must
+fail.
 
 Reduced slice
 -------------
@@ -76,7 +76,9 @@ holds at least half of Magic's capacitance. The reduction works on the netlist's
        total capacitance. Capacitors between one pair of nets are added into one.
 
 On the slice as drawn, 79 devices become 56 (12 shorted dummies dropped, 11 parts joined into
-the nf devices of the schematics) and 229 capacitors become 153 (76 moved to ``vss``).
+the nf devices of the schematics), which leaves 32 transistors of Magic's 51, and 229
+capacitors become 153 (76 moved to ``vss``). The joined devices carry one mismatch draw each in
+a run with samples. No bench with samples simulates the slice.
 
 The figures below compare Magic's netlist with the reduced one, with the rest of the quantizer
 as schematics, in the bench decks that signoff wrote, run by hand with one thread.
@@ -105,15 +107,17 @@ as schematics, in the bench decks that signoff wrote, run by hand with one threa
      - 3.956
      - 4.025
      - 57.4 / 30.7
-   * - ramp, first 200 ns at tt, Verilator encoder: iterations, time points
+   * - ramp, first 200 ns at tt, Verilator encoder with its codes read from the event nodes:
+       iterations, time points
      - 7238, 1760
      - 7249, 1757
-     - 28.4 / 14.9
+     - 27.8 / 14.9
 
 At the default tolerance the faster decision moves by 26 ps, but at ``reltol=1e-4`` the two
 netlists agree within 2.2 ps, while the tolerance alone moves Magic's netlist by 17 ps. The
 difference is therefore the integration error of the default tolerance. The kickback moves by
-1.7% at the tighter tolerance, all of it from joining parts. The kit's model gives one device of
+1.7% at the tighter tolerance. At the default tolerance, joining the parts alone gives 4.120 mV,
+so the move comes from joining parts. The kit's model gives one device of
 two fingers 0.43% more drain current and 0.23% more gm than two separate one-finger devices at
 the same bias (nfet_01v8_lvt, w 6 um a finger, l 0.5 um, 1.1 V gate, ss, -40 C), and the
 schematics model these devices in the joined form. Dropping the small capacitors in place of
@@ -127,9 +131,9 @@ The offset bench reads one threshold on a rising ramp of 2 mV a cycle. The ramp 
 operating point settles every block at the first level. Its levels at the clk rises are odd
 millivolts, as before, so every sample reads the same value. A sample whose threshold lies
 outside the ramp prints no value and fails the run. KLU took a run from 10.2 to 7.5 s with the
-same threshold, and a 1 ns largest step in place of 0.5 ns saved 12% more and was not taken. Two samples at each temperature read
--1.99 and 2.01 mV before and after (runs ``signoff sim -j 1 signoff/lace.toml offset
---samples 2``).
+same threshold, and a 1 ns largest step in place of 0.5 ns saved 12% more and was not taken.
+Two samples at each temperature read -1.99 and 2.01 mV before and after (runs ``signoff sim -j 1
+signoff/lace.toml offset --samples 2``).
 
 Model and agreement benches
 ---------------------------
@@ -236,21 +240,21 @@ Failure notes
 -------------
 
 Cosimulation tightened the whole circuit's time step
-   The ramp took twice the time points of the same deck without the encoder. ngspice prints
+   The ramp took more than twice the time points of the same deck without the encoder. ngspice prints
    "Reducing trtol to 1 for xspice 'A' devices" and applies it to every device. On the first
    200 ns of the ramp at tt the deck took 14731 iterations and 4104 time points, and 7238 and
    1760 with ``set xtrtol=7``, which cut its CPU time from 58.7 to 38.5 s.
 
 Icarus shim cost at every time point
    With ``xtrtol=7`` the Icarus encoder still cost a third of the run (38.5 s against 28.4 s
-   for a Verilator build at the same 7238 iterations), because d_cosim hands every accepted time
-   point to the Icarus thread. A Verilator build without delays evaluates only when an input
-   changes. Reading ``code[3:0]`` from the event nodes with ``eprvcd`` in place of the
+   for a Verilator build at the same 7238 iterations). d_cosim steps the co-simulator at every
+   accepted time point, and a step of the Icarus shim costs far more than a call into the
+   compiled Verilator model. Reading ``code[3:0]`` from the event nodes with ``eprvcd`` in place of the
    ``dac_bridge`` instances saved 2% and was not kept.
 
 Extracted slice cost in its parts and dummies
-   Magic's netlist carries every finger as its own transistor and every dummy, which doubled
-   the device evaluations of each slice against its schematic. The decision deck at ss took
+   Magic's netlist carries every finger as its own transistor and every dummy, 51 transistors
+   a slice against 33 in the schematics. The decision deck at ss took
    24.7 s with Magic's netlist, 23.2 s without the shorted devices and 15.3 s with the parts
    joined as well.
 
