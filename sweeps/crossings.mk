@@ -44,7 +44,7 @@ $(CROSSINGS_OUT)/%.log: benches/blocks/$$(basename $$*).sp $(wildcard benches/in
 
 # the whole quantizer runs after every block deck
 $(CROSSINGS_OUT)/decision.%.log: benches/decision.sp $(wildcard benches/include/*.inc) $(wildcard cells/*.spice) \
-		build/gds/lace_slice.gds signoff/lace.toml sweeps/crossings.toml sweeps/crossings.mk | $(CROSSING_BLOCK_RUNS)
+		build/gds/lace_slice.gds build/reduced/lace_slice.spice signoff/lace.toml sweeps/crossings.toml sweeps/crossings.mk | $(CROSSING_BLOCK_RUNS)
 	@mkdir -p $(@D)
 	$(SIGNOFF) sim $(DECISION_$*) decision --out $(CROSSINGS_OUT)/decision.$* > $@.part 2>&1 || { cat $@.part; exit 1; }
 	mv $@.part $@
