@@ -10,8 +10,8 @@ lace core decision time at 5 mV overdrive
 * front end and clock
 xth inp inn track track_b hold_p hold_n vdd 0 lace_th
 xladder refp refn tap16 tap15 tap14 tap13 tap12 tap11 tap10 tap9 tap8 tap7 tap6 tap5 tap4 tap3 tap2 tap1 0 lace_ladder
-xbias ibias vbn vdd 0 lace_bias
-xclock clk track track_b strobe vdd 0 lace_clkgen
+xbias ibias en vbn vdd 0 lace_bias
+xclock clk en track track_b strobe vdd 0 lace_clkgen
 
 * the core as comparators 6 to 9 and preamplifier 10, so that comparator 8 drives t7
 xcore hold_p hold_n tap6 tap11 tap7 tap10 tap8 tap9 tap9 tap8 tap10 tap7 n6 p10 strobe

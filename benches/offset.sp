@@ -9,8 +9,8 @@ vinn inn_source 0 pwl(0 1.22 40n 1.22 440n 1.18)
 * front end and clock
 xth inp inn track track_b hold_p hold_n vdd 0 lace_th
 xladder refp refn tap16 tap15 tap14 tap13 tap12 tap11 tap10 tap9 tap8 tap7 tap6 tap5 tap4 tap3 tap2 tap1 0 lace_ladder
-xbias ibias vbn vdd 0 lace_bias
-xclock clk track track_b strobe vdd 0 lace_clkgen
+xbias ibias en vbn vdd 0 lace_bias
+xclock clk en track track_b strobe vdd 0 lace_clkgen
 
 * sixteen preamplifiers, each loaded by one gate as in the quantizer
 xpre1 hold_p hold_n tap1 tap16 p1 n1 vbn vdd 0 lace_preamp

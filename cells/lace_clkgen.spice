@@ -1,14 +1,24 @@
-.subckt lace_clkgen clk track track_b strobe vdd vss
+.subckt lace_clkgen clk en track track_b strobe vdd vss
 
 * clock input
 * 2 um drives the strobe and delay inputs, about 20 ff, in 58 ps, delay table ss
-xin_n clk_b clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xin_p clk_b clk vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* the nand with track_enable holds clk_b high in standby, so the track path rests in tracking.
+* w 2.5 over a w 10 foot pulls down as the former 2 um inverter did.
+xin_n clk_b clk in_foot vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xin_foot in_foot track_enable vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xin_p clk_b clk vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
+* holds clk_b against the charge of in_foot when clk rises in standby
+xin_hold clk_b track_enable vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * strobe buffer
 * fanout of four, 4 um into 50 ff is 65 ps, delay table ss
-xstrobe1_n clk_buffered clk_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* the nand with strobe_enable holds strobe low in standby. w 5 over a w 20 foot pulls down as
+* the former 4 um inverter did and adds only 1 um of gate to clk_b.
+xstrobe1_n clk_buffered clk_b strobe_foot vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xstrobe1_foot strobe_foot strobe_enable vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xstrobe1_p clk_buffered clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* holds clk_buffered against the charge of strobe_foot when clk_b rises in standby
+xstrobe1_hold clk_buffered strobe_enable vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 16 um into 15 comparators and wiring, about 200 ff, scales the same point
 xstrobe2_n strobe clk_buffered vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xstrobe2_p strobe clk_buffered vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
@@ -48,6 +58,97 @@ xtrack_p track hold_pass vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=
 * about 75 ps into 250 ff, the same point scaled
 xtrack_b_n track_b track_early vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xtrack_b_p track_b track_early vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
+
+* enable synchroniser
+* two rising-edge flip-flops of clocked-inverter latches, which pass no data while both
+* clock phases overlap. the first resolves en in the half period before the strobe
+* gate uses it. the latches take clk from the pin, so only sync_clk_b is charged from vdd
+* each cycle, about 7 ff or 2.3 uw at 100 ms/s. minimum devices, with 0.42 um clock
+* pfets, because each drives only its neighbours and every pfet leaks in standby.
+xsync_clk_b_n sync_clk_b clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsync_clk_b_p sync_clk_b clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* stage 1, master open while clk is low, slave while clk is high
+xstage1_master_p1 stage1_master_up en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xstage1_master_p2 stage1_master clk stage1_master_up vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xstage1_master_n2 stage1_master sync_clk_b stage1_master_down vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xstage1_master_n1 stage1_master_down en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xstage1_master_out_n stage1_master_out stage1_master vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xstage1_master_out_p stage1_master_out stage1_master vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xstage1_master_keep_p1 stage1_master_keep_up stage1_master_out vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xstage1_master_keep_p2 stage1_master sync_clk_b stage1_master_keep_up vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xstage1_master_keep_n2 stage1_master clk stage1_master_keep_down vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xstage1_master_keep_n1 stage1_master_keep_down stage1_master_out vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xstage1_slave_p1 stage1_slave_up stage1_master vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xstage1_slave_p2 stage1_slave sync_clk_b stage1_slave_up vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xstage1_slave_n2 stage1_slave clk stage1_slave_down vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xstage1_slave_n1 stage1_slave_down stage1_master vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xstage1_slave_out_n stage1_slave_out stage1_slave vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xstage1_slave_out_p stage1_slave_out stage1_slave vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xstage1_slave_keep_p1 stage1_slave_keep_up stage1_slave_out vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xstage1_slave_keep_p2 stage1_slave clk stage1_slave_keep_up vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xstage1_slave_keep_n2 stage1_slave sync_clk_b stage1_slave_keep_down vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xstage1_slave_keep_n1 stage1_slave_keep_down stage1_slave_out vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* stage 2, master open while clk is low, slave while clk is high
+xstage2_master_p1 stage2_master_up stage1_slave vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xstage2_master_p2 stage2_master clk stage2_master_up vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xstage2_master_n2 stage2_master sync_clk_b stage2_master_down vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xstage2_master_n1 stage2_master_down stage1_slave vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xstage2_master_out_n stage2_master_out stage2_master vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xstage2_master_out_p stage2_master_out stage2_master vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xstage2_master_keep_p1 stage2_master_keep_up stage2_master_out vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xstage2_master_keep_p2 stage2_master sync_clk_b stage2_master_keep_up vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xstage2_master_keep_n2 stage2_master clk stage2_master_keep_down vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xstage2_master_keep_n1 stage2_master_keep_down stage2_master_out vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xstage2_slave_p1 stage2_slave_up stage2_master vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xstage2_slave_p2 stage2_slave sync_clk_b stage2_slave_up vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xstage2_slave_n2 stage2_slave clk stage2_slave_down vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xstage2_slave_n1 stage2_slave_down stage2_master vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xstage2_slave_out_n stage2_slave_out stage2_slave vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xstage2_slave_out_p stage2_slave_out stage2_slave vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xstage2_slave_keep_p1 stage2_slave_keep_up stage2_slave_out vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xstage2_slave_keep_p2 stage2_slave clk stage2_slave_keep_up vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xstage2_slave_keep_n2 stage2_slave sync_clk_b stage2_slave_keep_down vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xstage2_slave_keep_n1 stage2_slave_keep_down stage2_slave_out vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* preset
+* a latch keeps either state with clk still, so an operating point could start the
+* synchroniser in standby with en high. preset forces both stages to the enabled state
+* once en has been high for far longer than the synchroniser takes, and lets go with en at
+* once. in use it only confirms what the stages hold.
+xen_invert_n en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xen_invert_p en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* two l 20 pfets in series charge 26 ff of cap_mim_m3_1 and the nand gates in about 140 ns at
+* ff, the fastest corner, and the 0.42 um nfet empties it in under 1 ns when en falls
+xen_slow_p1 en_slow_mid en_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xen_slow_p2 en_slow en_b en_slow_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xen_slow_n en_slow en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xen_slow_c en_slow vss sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
+xpreset_nand_p1 preset_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpreset_nand_p2 preset_b en_slow vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpreset_nand_n1 preset_b en preset_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpreset_nand_n2 preset_mid en_slow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpreset_n preset preset_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpreset_p preset preset_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* the nfets outdrive the pull-up of a 0.84 um and a 0.42 um pfet in series, and the pfets
+* the pull-down of two 0.42 um nfets in series
+xstage1_master_preset stage1_master preset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xstage1_slave_preset stage1_slave preset_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xstage2_master_preset stage2_master preset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xstage2_slave_preset stage2_slave preset_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* gate enables
+* track_enable follows the second stage's master, which moves only while clk is low.
+* strobe_enable is high only while both stages are high, so it falls with the first and
+* rises with the second, each time while clk is high and strobe low. tracking is so
+* released before the strobe on the way in and held after it on the way out.
+xtrack_enable_n track_enable stage2_master vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtrack_enable_p track_enable stage2_master vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* 1.68 um series pfets drive the 21 um of the strobe foot and hold gates, about 30 ff, in
+* about 0.3 ns, delay table ss, well inside the high phase
+xstrobe_enable_n1 strobe_enable stage1_slave_out vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xstrobe_enable_n2 strobe_enable stage2_slave_out vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xstrobe_enable_p1 strobe_enable_mid stage1_slave_out vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xstrobe_enable_p2 strobe_enable stage2_slave_out strobe_enable_mid vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * estimated wire loads
 cw_strobe strobe vss 30f

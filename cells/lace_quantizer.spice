@@ -1,10 +1,10 @@
-.subckt lace_quantizer inp inn refp refn ibias clk therm14 therm13 therm12 therm11 therm10 therm9 therm8 therm7 therm6 therm5 therm4 therm3 therm2 therm1 therm0 vdd vss
+.subckt lace_quantizer inp inn refp refn ibias clk en therm14 therm13 therm12 therm11 therm10 therm9 therm8 therm7 therm6 therm5 therm4 therm3 therm2 therm1 therm0 vdd vss
 
 * front end
 xth inp inn track track_b hold_p hold_n vdd vss lace_th
 xladder refp refn tap16 tap15 tap14 tap13 tap12 tap11 tap10 tap9 tap8 tap7 tap6 tap5 tap4 tap3 tap2 tap1 vss lace_ladder
-xbias ibias vbn vdd vss lace_bias
-xclock clk track track_b strobe vdd vss lace_clkgen
+xbias ibias en vbn vdd vss lace_bias
+xclock clk en track track_b strobe vdd vss lace_clkgen
 
 * slices
 xslice1 hold_p hold_n tap1 tap16 n1 n2 strobe therm0 qb1 vbn vdd vss lace_slice
@@ -40,6 +40,7 @@ cw_strobe strobe vss 10f
 cw_track track vss 15f
 cw_track_b track_b vss 15f
 cw_vbn vbn vss 10f
+cw_en en vss 10f
 cw_tap1 tap1 vss 10f
 cw_tap2 tap2 vss 10f
 cw_tap3 tap3 vss 10f

@@ -30,3 +30,10 @@ set_input_delay -clock clk -max 1.0 [get_ports rst_n]
 set_input_delay -clock clk -min 0.3 [get_ports rst_n]
 set_output_delay -clock clk -max 1.0 [get_ports {code[*]}]
 set_output_delay -clock clk -min 0.0 [get_ports {code[*]}]
+
+# enable and ready
+# en is asynchronous to clk. It clears the wake-up count at once and is released through two
+# flip-flops, so no path from it is timed.
+set_false_path -from [get_ports en]
+set_output_delay -clock clk -max 1.0 [get_ports ready]
+set_output_delay -clock clk -min 0.0 [get_ports ready]

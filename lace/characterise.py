@@ -371,7 +371,7 @@ def th_draws(environment, copies, seed):
     for run in range(math.ceil(copies / TH_COPIES)):
         count = min(TH_COPIES, copies - run * TH_COPIES)
         instances = sources + "\n" + "\n".join(
-            f"xcopy{n} clk_source inp_source inn_source hold_p{n} hold_n{n} level1 level2 level3 level4 vbn vdd 0 "
+            f"xcopy{n} clk_source en inp_source inn_source hold_p{n} hold_n{n} level1 level2 level3 level4 vbn vdd 0 "
             "th_copy" for n in range(1, count + 1))
         vectors = " ".join(f"v(hold_p{n})-v(hold_n{n})" for n in range(1, count + 1))
         folder = simulate(environment, "th_draws", f"th_draws_{run + 1}", seed=seed + run,

@@ -1,10 +1,14 @@
 `timescale 1ns / 1ns
 
-module lace_encoder (
+module lace_encoder #(
+    parameter int WAKE_CYCLES = 256
+) (
     input  logic        clk,
     input  logic        rst_n,
+    input  logic        en,
     input  logic [14:0] therm,
-    output logic [3:0]  code
+    output logic [3:0]  code,
+    output logic        ready
 );
 
     logic [14:0] sampled;
@@ -53,6 +57,37 @@ module lace_encoder (
             code <= '0;
         else
             code <= binary;
+    end
+
+    // wake-up count
+    // en clears the synchroniser, the count and ready at once and is released through two
+    // flip-flops, so ready rises at exactly the WAKE_CYCLES-th rising edge of clk after en rises
+    localparam int COUNT_BITS = $clog2(WAKE_CYCLES);
+    localparam logic [COUNT_BITS-1:0] LAST_COUNT = COUNT_BITS'(WAKE_CYCLES - 3);
+
+    logic                  awake_n;
+    logic [1:0]            en_sync;
+    logic [COUNT_BITS-1:0] wait_count;
+
+    assign awake_n = rst_n & en;
+
+    always_ff @(posedge clk or negedge awake_n) begin
+        if (!awake_n)
+            en_sync <= '0;
+        else
+            en_sync <= {en_sync[0], 1'b1};
+    end
+
+    always_ff @(posedge clk or negedge awake_n) begin
+        if (!awake_n) begin
+            wait_count <= '0;
+            ready <= 1'b0;
+        end else if (en_sync[1] && !ready) begin
+            if (wait_count == LAST_COUNT)
+                ready <= 1'b1;
+            else
+                wait_count <= wait_count + 1'b1;
+        end
     end
 
 endmodule

@@ -1,11 +1,12 @@
 lace_clkgen strobe and track delays with their loads
 
 vsupply vdd 0 {vdd}
+.include ../include/enable.inc
 * the clock starts high so the operating point is found with the comparators in precharge
 vclock clk_source 0 pulse({vdd} 0 10n 100p 100p 4.9n 10n)
 rclock clk_source clk 50
 
-xclkgen clk track track_b strobe vdd 0 lace_clkgen
+xclkgen clk en track track_b strobe vdd 0 lace_clkgen
 
 * track-and-hold switches on the track lines
 vcm cm 0 1.2

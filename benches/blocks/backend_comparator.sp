@@ -1,10 +1,11 @@
 lace_comparator decision time and kickback through lace_clkgen
 
 vsupply vdd 0 {vdd}
+.include ../include/enable.inc
 * the clock starts high so the operating point is found with the comparators in precharge
 vclock clk_source 0 pulse({vdd} 0 10n 100p 100p 4.9n 10n)
 rclock clk_source clk 50
-xclkgen clk track track_b strobe vdd 0 lace_clkgen
+xclkgen clk en track track_b strobe vdd 0 lace_clkgen
 
 vth_cm cm 0 1.2
 rth_p cm th_p 100

@@ -4,10 +4,11 @@ lace_comparator offset from mismatch, slow input ramp through lace_clkgen
 .option seed=1
 
 vsupply vdd 0 {vdd}
+.include ../include/enable.inc
 * the clock starts high so the operating point is found with the comparator in precharge
 vclock clk_source 0 pulse({vdd} 0 10n 100p 100p 4.9n 10n)
 rclock clk_source clk 50
-xclkgen clk track track_b strobe vdd 0 lace_clkgen
+xclkgen clk en track track_b strobe vdd 0 lace_clkgen
 cstrobe strobe 0 150f
 
 * ramp from -40 mV to +40 mV at 1 mV per cycle, through 20 kohm per side

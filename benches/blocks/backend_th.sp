@@ -1,9 +1,10 @@
 lace_th settling, time constant and pedestal at a full-scale step
 
 vsupply vdd 0 {vdd}
+.include ../include/enable.inc
 vclock clk_source 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
 rclock clk_source clk 50
-xclkgen clk track track_b strobe vdd 0 lace_clkgen
+xclkgen clk en track track_b strobe vdd 0 lace_clkgen
 
 * full scale, then the low end on inp, then mid scale
 vinp inp_source 0 pwl(0 1.45 16n 1.45 16.1n 0.95 46n 0.95 46.1n 1.2)
@@ -20,7 +21,7 @@ rrefn refn_source refn 10
 ibench vdd ibias 20u
 rbench vdd ibias 1meg
 xladder refp refn tap16 tap15 tap14 tap13 tap12 tap11 tap10 tap9 tap8 tap7 tap6 tap5 tap4 tap3 tap2 tap1 0 lace_ladder
-xbias ibias vbn vdd 0 lace_bias
+xbias ibias en vbn vdd 0 lace_bias
 
 .include ../include/loaded_preamp.inc
 

@@ -2,6 +2,7 @@ frontend chain: ladder, bias, sixteen preamplifiers and fifteen interpolating pa
 
 * supplies and references
 vsup vdd 0 {vdd}
+.include ../include/enable.inc
 vrefp refp_source 0 1.45
 vrefn refn_source 0 0.95
 rrefp refp_source refp 10
@@ -17,7 +18,7 @@ einn inn_source cm diff 0 -0.5
 rinp inp_source inp 100
 rinn inn_source inn 100
 
-xbias ibias vbn vdd 0 lace_bias
+xbias ibias en vbn vdd 0 lace_bias
 xladder refp refn tap16 tap15 tap14 tap13 tap12 tap11 tap10 tap9 tap8 tap7 tap6 tap5 tap4 tap3 tap2 tap1 0 lace_ladder
 
 xpre1 inp inn tap1 tap16 pre_p1 pre_n1 vbn vdd 0 lace_preamp

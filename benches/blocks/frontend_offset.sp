@@ -5,9 +5,10 @@ frontend offset: thirty preamplifiers and thirty interpolating pairs with mismat
 .option seed=1
 
 vsup vdd 0 {vdd}
+.include ../include/enable.inc
 ibias vdd ibias 20u
 rbias vdd ibias 1meg
-xbias ibias vbn vdd 0 lace_bias
+xbias ibias en vbn vdd 0 lace_bias
 
 * taps 8 and 9 of the ladder
 vrefp refp_source 0 1.184375

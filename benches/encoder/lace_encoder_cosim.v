@@ -12,8 +12,10 @@ module lace_encoder_cosim (
     lace_encoder encoder (
         .clk   (in[16]),
         .rst_n (in[15]),
+        .en    (1'b1),
         .therm (in[14:0]),
-        .code  (out)
+        .code  (out),
+        .ready ()
     );
 
 endmodule

@@ -15,7 +15,7 @@ if (( status != 0 )); then
     exit "$status"
 fi
 
-for figure in failures unknown_bits; do
+for figure in failures unknown_bits ready_failures; do
     if ! grep -Eq "^$figure = [0-9]+$" <<< "$output"; then
         echo "no $figure line in the testbench output" >&2
         exit 1

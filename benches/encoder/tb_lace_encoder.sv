@@ -5,14 +5,19 @@ module tb_lace_encoder;
     localparam real PERIOD = 10.0;
     localparam int  RANDOM_WORDS = 4096;
     localparam int  REPORT_LIMIT = 20;
+    localparam int  READY_CYCLES = 256;
 
     logic        clk = 1'b0;
     logic        rst_n;
+    logic        en = 1'b1;
     logic [14:0] therm = 'x;
     logic [3:0]  code;
+    logic        ready;
 
     int failures = 0;
     int unknown_bits = 0;
+    int ready_failures = 0;
+    int ready_checks = 0;
     int checks = 0;
     int seed = 17;
 
@@ -24,11 +29,18 @@ module tb_lace_encoder;
     lace_encoder dut (
         .clk   (clk),
         .rst_n (rst_n),
+        .en    (en),
         .therm (therm),
-        .code  (code)
+        .code  (code),
+        .ready (ready)
     );
 
     always #(PERIOD / 2) clk = ~clk;
+
+    // rising clk edges since en last rose
+    int rises = 0;
+    always @(posedge clk)
+        rises++;
 
     // reference model
 
@@ -119,6 +131,53 @@ module tb_lace_encoder;
         therm = word;
     endtask
 
+    task automatic ready_fail(input string message);
+        ready_failures++;
+        if (ready_failures <= REPORT_LIMIT)
+            $display("FAIL at %0t: %s", $time, message);
+    endtask
+
+    task automatic check_ready(input logic expected, input string moment);
+        ready_checks++;
+        if (ready !== expected)
+            ready_fail($sformatf("ready %b %s, expected %b", ready, moment, expected));
+    endtask
+
+    // en rises a fraction of a period after a falling clk edge, while random words are converted,
+    // and each falling edge checks ready against the rising edges counted since en rose
+    task automatic wake(input real phase, input int cycles);
+        fork
+            begin
+                #(PERIOD * phase);
+                en = 1'b1;
+                rises = 0;
+            end
+        join_none
+        repeat (cycles) begin
+            step($random(seed), -1);
+            if (en)
+                check_ready(rises >= READY_CYCLES, $sformatf("%0d rising edges after en rose", rises));
+        end
+    endtask
+
+    // en falls a fraction of a period after a falling clk edge, and ready must fall with it,
+    // before any clk edge, and stay low while en is low
+    task automatic sleep(input real phase, input int cycles);
+        fork
+            begin
+                #(PERIOD * phase);
+                en = 1'b0;
+                #0.001;
+                check_ready(1'b0, "1 ps after en fell");
+            end
+        join_none
+        repeat (cycles) begin
+            step($random(seed), -1);
+            if (!en)
+                check_ready(1'b0, "while en is low");
+        end
+    endtask
+
     task automatic flush;
         repeat (2) begin
             step(therm, nominal[0]);
@@ -139,24 +198,26 @@ module tb_lace_encoder;
         // reset with an unknown thermometer
         #1 rst_n = 1'b0;
         #1;
-        unknown_bits += count_unknown(code);
+        unknown_bits += count_unknown({code, ready});
         if (code !== 4'd0)
             fail($sformatf("code %b before the first clock edge in reset", code));
+        check_ready(1'b0, "before the first clock edge in reset");
         repeat (4) begin
             @(negedge clk);
             if (code !== 4'd0)
                 fail($sformatf("code %b during reset", code));
+            check_ready(1'b0, "during reset");
         end
         therm = thermometer(9);
         #(PERIOD / 4);
         rst_n = 1'b1;
         #1;
-        unknown_bits += count_unknown(code);
+        unknown_bits += count_unknown({code, ready});
         if (code !== 4'd0)
             fail($sformatf("code %b after reset release", code));
         for (int cycle = 1; cycle <= 3; cycle++) begin
             @(negedge clk);
-            unknown_bits += count_unknown(code);
+            unknown_bits += count_unknown({code, ready});
             if (code !== ((cycle == 1) ? 4'd0 : 4'd9))
                 fail($sformatf("code %b in cycle %0d after reset", code, cycle));
         end
@@ -193,9 +254,28 @@ module tb_lace_encoder;
         if (code !== 4'd0)
             fail($sformatf("code %b one cycle after the second reset", code));
 
+        // ready, with en raised at six phases of clk and once cut short during the count
+        // the rising clk edge lies half a period after the falling edge that each phase counts from
+        flush();
+        sleep(0.3, 3);
+        wake(0.1, READY_CYCLES + 4);
+        sleep(0.7, 2);
+        wake(0.3, READY_CYCLES + 4);
+        sleep(0.45, 5);
+        wake(0.45, READY_CYCLES + 4);
+        sleep(0.05, 2);
+        wake(0.55, READY_CYCLES + 4);
+        sleep(0.9, 4);
+        wake(0.7, READY_CYCLES / 2);
+        sleep(0.2, 2);
+        wake(0.9, READY_CYCLES + 4);
+        flush();
+
         $display("checked %0d codes", checks);
+        $display("checked ready %0d times", ready_checks);
         $display("unknown_bits = %0d", unknown_bits);
         $display("failures = %0d", failures);
+        $display("ready_failures = %0d", ready_failures);
         $finish(0);
     end
 

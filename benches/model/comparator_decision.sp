@@ -1,10 +1,11 @@
 lace_comparator decision time and the clock generator delays, loaded as in the quantizer
 
 vsupply vdd 0 {vdd}
+.include ../include/enable.inc
 * the clock starts high so the operating point is found with the comparator in precharge
 vclk clk_source 0 pulse({vdd} 0 10n 100p 100p 4.9n 10n)
 rclk clk_source clk 50
-xclock clk track track_b strobe vdd 0 lace_clkgen
+xclock clk en track track_b strobe vdd 0 lace_clkgen
 
 * track-and-hold switches on the track lines, inputs at mid-scale
 vcm cm 0 1.2

@@ -1,9 +1,10 @@
 lace_interp transfer at the preamplifier output common mode
 
 vsupply vdd 0 {vdd}
+.include ../include/enable.inc
 ibench vdd ibias 20u
 rbench vdd ibias 1meg
-xbias ibias vbn vdd 0 lace_bias
+xbias ibias en vbn vdd 0 lace_bias
 
 * differential input around the preamplifier output common mode
 vcm cm 0 {input_cm}

@@ -1,6 +1,7 @@
 front-end and comparator noise from .noise, with the clocked blocks held in one phase
 
 vsupply vdd 0 {vdd}
+.include ../include/enable.inc
 vrefp refp_source 0 1.45
 vrefn refn_source 0 0.95
 
@@ -9,7 +10,7 @@ vrefn refn_source 0 0.95
 * track-and-hold in track, clk held low, loaded by sixteen preamplifiers
 vclk_track clk_track_source 0 0
 rclk_track clk_track_source clk_track 50
-xclock_track clk_track track track_b strobe_track vdd 0 lace_clkgen
+xclock_track clk_track en track track_b strobe_track vdd 0 lace_clkgen
 * the input source named in a noise analysis needs an ac value, or ngspice aborts the analysis
 vtrack_p track_source_p 0 dc 1.2 ac 0.5
 vtrack_n track_source_n 0 dc 1.2 ac 0.5 180
@@ -21,7 +22,7 @@ rrefn_track refn_source track_refn 10
 xladder_track track_refp track_refn track_tap16 track_tap15 track_tap14 track_tap13 track_tap12 track_tap11 track_tap10 track_tap9 track_tap8 track_tap7 track_tap6 track_tap5 track_tap4 track_tap3 track_tap2 track_tap1 0 lace_ladder
 ibench_track vdd ibias_track 20u
 rbench_track vdd ibias_track 1meg
-xbias_track ibias_track vbn_track vdd 0 lace_bias
+xbias_track ibias_track en vbn_track vdd 0 lace_bias
 xtrack_preamp1 sampled_p sampled_n track_tap1 track_tap16 vbn_track vdd 0 loaded_preamp
 xtrack_preamp2 sampled_p sampled_n track_tap2 track_tap15 vbn_track vdd 0 loaded_preamp
 xtrack_preamp3 sampled_p sampled_n track_tap3 track_tap14 vbn_track vdd 0 loaded_preamp
@@ -49,7 +50,7 @@ cw_track_b track_b 0 15f
 * noise is that of the ladder, bias, preamplifiers and pair alone
 vclk_hold clk_hold_source 0 {vdd}
 rclk_hold clk_hold_source clk_hold 50
-xclock_hold clk_hold hold_track hold_track_b strobe vdd 0 lace_clkgen
+xclock_hold clk_hold en hold_track hold_track_b strobe vdd 0 lace_clkgen
 vhold_inp hold_inp_source 0 1.2
 vhold_inn hold_inn_source 0 1.2
 rhold_inp hold_inp_source hold_inp 100
@@ -64,7 +65,7 @@ rrefn refn_source refn 10
 xladder refp refn tap16 tap15 tap14 tap13 tap12 tap11 tap10 tap9 tap8 tap7 tap6 tap5 tap4 tap3 tap2 tap1 0 lace_ladder
 ibench vdd ibias 20u
 rbench vdd ibias 1meg
-xbias ibias vbn vdd 0 lace_bias
+xbias ibias en vbn vdd 0 lace_bias
 xpre1 hold_p hold_n tap1 tap16 p1 n1 vbn vdd 0 lace_preamp
 xpre2 hold_p hold_n tap2 tap15 p2 n2 vbn vdd 0 lace_preamp
 xpre3 hold_p hold_n tap3 tap14 p3 n3 vbn vdd 0 lace_preamp

@@ -1,13 +1,14 @@
 lace_preamp transfer on the ladder, input difference swept across each crossing
 
 vsupply vdd 0 {vdd}
+.include ../include/enable.inc
 vrefp refp_source 0 1.45
 vrefn refn_source 0 0.95
 rrefp refp_source refp 10
 rrefn refn_source refn 10
 ibench vdd ibias 20u
 rbench vdd ibias 1meg
-xbias ibias vbn vdd 0 lace_bias
+xbias ibias en vbn vdd 0 lace_bias
 xladder refp refn tap16 tap15 tap14 tap13 tap12 tap11 tap10 tap9 tap8 tap7 tap6 tap5 tap4 tap3 tap2 tap1 0 lace_ladder
 
 * each preamplifier has its own input around 1.2 v through 100 ohm a side, moved by its ideal

@@ -1,9 +1,10 @@
 lace_th held differential and tracking through lace_clkgen, loaded by sixteen preamplifiers
 
 vsupply vdd 0 {vdd}
+.include ../include/enable.inc
 vclk clk_source 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
 rclk clk_source clk 50
-xclock clk track track_b strobe vdd 0 lace_clkgen
+xclock clk en track track_b strobe vdd 0 lace_clkgen
 
 * input samples, each moved in 0.6 ns after a clk rise while the previous one is held
 {{instances}}
@@ -19,7 +20,7 @@ rrefn refn_source refn 10
 ibench vdd ibias 20u
 rbench vdd ibias 1meg
 xladder refp refn tap16 tap15 tap14 tap13 tap12 tap11 tap10 tap9 tap8 tap7 tap6 tap5 tap4 tap3 tap2 tap1 0 lace_ladder
-xbias ibias vbn vdd 0 lace_bias
+xbias ibias en vbn vdd 0 lace_bias
 
 .include ../include/loaded_preamp.inc
 

@@ -1,11 +1,12 @@
 lace_th held differential of separate copies, each with its own clock generator
 
 vsupply vdd 0 {vdd}
+.include ../include/enable.inc
 vclk clk_source 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
 
 ibench vdd ibias 20u
 rbench vdd ibias 1meg
-xbias ibias vbn vdd 0 lace_bias
+xbias ibias en vbn vdd 0 lace_bias
 * middles of taps 1 to 4, 5 to 8, 9 to 12 and 13 to 16
 vlevel1 level1 0 1.0125
 vlevel2 level2 0 1.1375
@@ -34,9 +35,9 @@ cw_tail1 tail1 vss 8f
 cw_tail2 tail2 vss 8f
 .ends
 
-.subckt th_copy clk_source inp_source inn_source hold_p hold_n level1 level2 level3 level4 vbn vdd vss
+.subckt th_copy clk_source en inp_source inn_source hold_p hold_n level1 level2 level3 level4 vbn vdd vss
 rclk clk_source clk 50
-xclock clk track track_b strobe vdd vss lace_clkgen
+xclock clk en track track_b strobe vdd vss lace_clkgen
 rinp inp_source inp 100
 rinn inn_source inn 100
 xth inp inn track track_b hold_p hold_n vdd vss lace_th
