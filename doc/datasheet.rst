@@ -5,7 +5,9 @@ LACE is a 4-bit, 100 MS/s interpolating flash quantizer for SKY130, the fast con
 microcontroller. It converts a 1.0 V peak-to-peak differential input around a 1.2 V common
 mode into a 4-bit binary code, with an LSB of 62.5 mV, from a 1.62 to 1.98 V supply over -40
 to 85 C, with no trim. The clock, the 20 uA bias current and the two references come from the
-host. A code leaves the encoder two clock cycles after its sample.
+host. A code leaves the encoder two clock cycles after its sample. Between bursts the host can
+lower the enable input, en, which turns off every bias current and clock of the comparators,
+and the encoder's ready output shows when codes are valid again.
 
 The input is sampled by a CMOS track-and-hold on the rising edge of clk. Sixteen resistively
 loaded preamplifiers compare the held input with taps of a res_high_po ladder, and fifteen
@@ -17,11 +19,11 @@ removes single bubbles by a majority of three, and converts it to Gray and then 
 
 .. code-block:: text
 
-    inp, inn ─► lace_th ─► 16 x lace_preamp ─► 15 x lace_interp ─► 15 x lace_comparator ─► therm[14:0] ─► lace_encoder ─► code[3:0]
+    inp, inn ─► lace_th ─► 16 x lace_preamp ─► 15 x lace_interp ─► 15 x lace_comparator ─► therm[14:0] ─► lace_encoder ─► code[3:0], ready
                   ▲                 ▲                                     ▲                                    ▲
-    clk ─► lace_clkgen: track, track_b, strobe ───────────────────────────┘                                    │
+    clk, en ─► lace_clkgen: track, track_b, strobe ───────────────────────┘                                    │
     refp, refn ─► lace_ladder: tap1..tap16                                                                     │
-    ibias ─► lace_bias: vbn                                                                        clk, rst_n ─┘
+    ibias, en ─► lace_bias: vbn                                                                clk, rst_n, en ─┘
 
 Ports
 -----
@@ -53,6 +55,10 @@ other and drives clk to both.
      - both
      - input
      - sampling clock, 50% duty cycle, sample on the rising edge
+   * - ``en``
+     - both
+     - input
+     - enable at the levels of vdd, high to convert and low for standby, asynchronous to clk
    * - ``therm[14:0]``
      - lace_quantizer to lace_encoder
      - output, input
@@ -65,6 +71,11 @@ other and drives clk to both.
      - lace_encoder
      - output
      - binary output code, 0 for the most negative input
+   * - ``ready``
+     - lace_encoder
+     - output
+     - high when the quantizer has had 256 cycles of clk to wake since en rose, low with en or
+       rst_n low
    * - ``vdd``, ``vss``
      - both
      - supply
@@ -115,6 +126,121 @@ Timing
    * - Conversion rate
      - 100 MS/s (150 MS/s as a stretch figure)
      - ``ramp`` and ``ramp150`` benches
+
+Power-down
+----------
+
+With en high the quantizer converts as described above. With en low the bias pulls vbn to vss,
+so every preamplifier and interpolating tail is off, and the 20 uA from ibias flows to vss
+through the pull-down, with ibias at 0.12 to 0.14 V, so the host's source may stay on. The clock
+generator holds strobe low, so every comparator stays in precharge and its SR latch keeps its
+last decision on ``therm[14:0]`` at full logic levels, and it holds track high and track_b low,
+so the track-and-hold follows the input. The ladder still draws its current from refp and refn
+unless the host removes the references.
+
+The bias follows en at once. The clock generator samples en on rising edges of clk through two
+flip-flops and changes state only where the clock would make the same transition in use, so no
+strobe or track pulse is shorter than in use, at any phase of en. A slow preset puts its
+flip-flops into the enabled state once en has been high for over 100 ns, which gives the clock
+generator a defined state at power-up. With clk running it only confirms the state that the
+flip-flops already hold.
+
+The encoder clears ready as soon as en falls and sets it again at the 256th rising edge of clk
+after en rises, which is 2.56 us at 100 MS/s. Codes taken while ready is low are not valid. The
+last decisions before standby are taken while the tails turn off, and after en rises the tails
+need up to 1.15 us to settle. At 150 MS/s the 256 cycles last 1.71 us, which covers every
+wake-up time measured but not the 2 us limit.
+
+The host may stop clk, low or high, from the second rising edge of clk after en falls, and must
+run it again before en rises. With clk still when en rises, the preset would enable the clock
+generator at an arbitrary moment, and a strobe started then could be cut short when clk
+restarts.
+
+In the table, the first rising edge of clk after en changes is the one that samples en. When en
+changes just before an edge, that edge may miss it and the next one counts as the first.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - Time
+     - Source
+   * - Tail currents off, each return within 1% of zero
+     - at most 62 ns after en falls
+     - ``wakeup`` bench, schematic
+   * - Last strobe
+     - at the clk fall before the first rising edge after en falls
+     - design
+   * - Clock generator in standby, clk may stop
+     - from the second rising edge of clk after en falls
+     - design
+   * - First sample after standby
+     - second rising edge of clk after en rises, with its strobe at the next clk fall
+     - design
+   * - Every tail current within 1% of its final value
+     - at most 1.15 us after en rises
+     - ``wakeup`` bench, schematic
+   * - ready falls
+     - with en, whatever clk does
+     - ``lace_encoder``
+   * - ready rises
+     - at the 256th rising edge of clk after en rises
+     - ``lace_encoder``, ``encoder`` bench
+
+The figures below come from ``signoff sim`` runs of the ``wakeup`` and ``standby`` benches on
+commit 590de86, one corner at a time, and not from a CI run. The ``wakeup`` bench holds the
+bias, the clock generator with the strobe gates of fifteen comparators, the track-and-hold, and
+the sixteen preamplifiers and fifteen interpolating pairs as schematics, with the inputs and
+references at 1.2 V. Each tail current is read through a 0 V source in the cell's vss and
+averaged over each clk period. en falls and rises 300 ns later at four phases of clk (0, 0.25,
+0.5 and 0.75 of a period after a rising edge), at each corner at -40 C and at 85 C. The
+``standby`` bench holds the whole quantizer with the fifteen extracted slices, lowers en at
+22 ns, stops clk low at 50 ns and reads the current into vdd from 200 to 300 ns, less the host's
+20 uA source and its 1 MOhm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Characteristic
+     - tt
+     - ss
+     - ff
+     - Limit
+     - Run and view
+   * - Wake-up time, en rising to every tail current within 1%, at -40 C
+     - 0.998 us
+     - 1.065 us
+     - 0.930 us
+     - 2 us
+     - ``wakeup``, schematic
+   * - Wake-up time at 85 C
+     - 1.082 us
+     - 1.152 us
+     - 1.014 us
+     - 2 us
+     - ``wakeup``, schematic
+   * - Turn-off time, en falling to every tail return within 1% of zero, at -40 and 85 C
+     - 33.5 and 52.5 ns
+     - 41.5 and 61.5 ns
+     - 30.5 and 46.5 ns
+     -
+     - ``wakeup``, schematic
+   * - Strobe or track pulses shorter than 90% of their width in use
+     - 0
+     - 0
+     - 0
+     - 0
+     - ``wakeup``, schematic
+   * - Standby current into vdd, clk stopped
+     - 0.37 uA
+     - 0.29 uA
+     - 7.51 uA
+     - 10 uA
+     - ``standby``, extracted slice
+
+Each wake-up and turn-off figure is the largest of the four phases, which differ by at most
+1 ns. At ff the standby current is close to the 6.7 uA estimated for the leakage of the
+minimum-length pfets that stay powered in the comparators and the clock generator.
 
 Operating conditions
 --------------------
@@ -404,3 +530,20 @@ What was not run
   simulation of the codes.
 - The end preamplifier, the track-and-hold, the ladder, the bias and the clock generator are
   not drawn, so their wiring is estimated in every bench.
+- The ``wakeup`` bench holds schematic blocks only, so the extracted wiring of vbn across the
+  slices is not in the wake-up figures. It stops clk after 45 cycles, ten or more after en
+  rises, and runs en at four phases of clk.
+- No bench raises en with clk stopped, and the ``standby`` bench stops clk low only.
+- The CI run has not been repeated since the power-down mode was added. On commit 590de86,
+  single runs with en high gave 0.935 ns for the decision time at ss and -40 C (0.950 ns in the
+  CI run), 3.34 mV for the kickback at tt and 3.204 mW for the power at tt. The decision time
+  moved because the bench's 0.2 ns largest step had placed q's crossing on a time point, and
+  runs with a 0.02 ns step differ by under 2 ps between the two clock generators.
+- The flow on commit 590de86, with the wake-up count in the encoder, gave a setup slack of
+  0.561 ns (slow) and 0.650 ns (fast), a hold slack of 0.639 ns (slow) and 0.160 ns (fast), no
+  routing violations, 1587 um\ :sup:`2` of cells and 0.291 mW at 100 MS/s with the activity stated
+  above and en held high. The encoder figures in the characteristics are from commit a01ef32.
+- The added devices in the bias and the clock generator come before the matched devices in the
+  mismatch decks, so every draw of the ``offset`` and ``model`` benches has changed. The model
+  bench at tt then stopped in the comparator threshold search (Design failures, "Model bench
+  stopped by new mismatch draws"), and its figures were not measured on commit 590de86.

@@ -16,14 +16,34 @@ one interpolating pair and one comparator each, with the end preamplifier and a 
 each end, is drawn in Magic, and every quantizer bench simulates the extracted slice. The layout
 document describes the floorplan, the matching and the extracted wiring.
 
+Between bursts the host lowers en. The bias then turns off every preamplifier and interpolating
+tail, the clock generator holds the comparators in precharge and the track-and-hold in tracking,
+and the quantizer draws under 10 uA. After en rises, the encoder's ready output goes high once
+256 cycles of clk have given the tails time to settle.
+
 ```
- inp, inn ─► lace_th ─► hold_p, hold_n ─► 16 x lace_preamp ─► 15 x lace_interp ─► 15 x lace_comparator ─► therm[14:0] ─► lace_encoder ─► code[3:0]
-                ▲                               ▲      ▲                               ▲
- clk ─► lace_clkgen ── track, track_b ──────────┘      │                               │
-                   └── strobe ─────────────────────────┼───────────────────────────────┘
+ inp, inn ─► lace_th ─► hold_p, hold_n ─► 16 x lace_preamp ─► 15 x lace_interp ─► 15 x lace_comparator ─► therm[14:0] ─► lace_encoder ─► code[3:0], ready
+                ▲                               ▲      ▲                               ▲                                          ▲
+ clk, en ─► lace_clkgen ── track, track_b ──────┘      │                               │                             clk, rst_n, en
+                       └── strobe ─────────────────────┼───────────────────────────────┘
  refp, refn ─► lace_ladder ── tap1..tap16 ─────────────┘
- ibias ─► lace_bias ── vbn ─► every preamplifier and interpolating tail
+ ibias, en ─► lace_bias ── vbn ─► every preamplifier and interpolating tail
 ```
+
+| Port | Block | Direction | Description |
+|---|---|---|---|
+| inp, inn | lace_quantizer | input | differential input, 0.95 to 1.45 V on each side |
+| refp, refn | lace_quantizer | input | ladder references, 1.45 V and 0.95 V |
+| ibias | lace_quantizer | input | 20 uA bias current |
+| clk | both | input | sampling clock, sample on the rising edge |
+| en | both | input | high to convert, low for standby, asynchronous to clk |
+| therm[14:0] | lace_quantizer to lace_encoder | output, input | thermometer code |
+| rst_n | lace_encoder | input | asynchronous reset, active low |
+| code[3:0] | lace_encoder | output | binary code |
+| ready | lace_encoder | output | high from the 256th rising edge of clk after en rises, low with en or rst_n low |
+| vdd, vss | both | supply | 1.62 to 1.98 V and ground |
+
+The datasheet gives the timing of en, ready and clk in standby.
 
 ## Results
 
@@ -71,6 +91,25 @@ library, 0.1 transitions a cycle on each therm input), apart from the quantizer'
 planted faults of the quantizer's configuration and the layout fault of the core's were caught.
 The model fault (`preamp_input_width`, the preamplifier input devices at a tenth of their width)
 lowered the model's DNL yield to 90.16% at tt, 87.64% at ss and 91.29% at ff. `signoff/pending` is empty. The datasheet gives the characteristics with their minimum, typical and maximum over the corners, and the curves.
+
+The power-down rows were added after that CI run. Their figures come from `signoff sim` runs on
+commit 590de86, one corner at a time, and the datasheet gives each corner.
+
+| Row | Limit | Figure | Where | View |
+|---|---|---|---|---|
+| wakeup (own row) | 2 us | 1.15 us worst (ss, 85 C), 0.93 us best (ff, -40 C) | every corner at -40 and 85 C, en at four phases of clk | schematic |
+| enable_runts (own row) | 0 pulses | 0 | the same runs | schematic |
+| standby (own row) | 10 uA | 7.51 uA at ff, 0.37 uA at tt, 0.29 uA at ss | every corner | extracted slice |
+| logic_ready (own row) | 0 failures | 0 of 1457 checks | Icarus | RTL |
+
+The planted fault `bias_enable_polarity` (the vbn pull-down driven by en in place of its
+inverse) was applied to a copy of that commit and raised the standby current at ff to
+76.5 uA, against 7.51 uA without it. The flow on the same commit met its rows with a setup slack
+of 0.561 ns (slow) and 0.650 ns (fast) and a hold slack of 0.639 ns (slow) and 0.160 ns (fast),
+and the encoder grew to 1587 um2 and 0.291 mW with the wake-up count. The model bench at tt did
+not finish on that commit, because the new devices change every mismatch draw and one
+comparator's threshold then fell outside the search (Design failures, "Model bench stopped by
+new mismatch draws").
 
 ## Sign-off
 
@@ -124,11 +163,13 @@ commit a01ef32.
 | offset | track-and-hold, ladder, bias, clock generator, 16 preamplifiers, interpolating pairs 7 to 9, comparator 8 and the strobe gates of the other fourteen comparators, ramp of 2 mV a cycle across +-40 mV | vos_mv | 25 s a sample |
 | kickback | lace_quantizer, full-scale steps both ways | peak_mv at each of the 16 taps | 31 s |
 | power | lace_quantizer and encoder, 2.3 MHz full-scale sine | power_mw from vdd, refp and refn, with the bias current drawn from vdd | 4.0 min |
-| encoder | Icarus testbench of lace_encoder against a reference model, and a reset test | failures, unknown_bits | 3 s |
+| encoder | Icarus testbench of lace_encoder against a reference model, a reset test, and ready with en raised at six phases of clk | failures, unknown_bits, ready_failures | 3 s |
 | model | block runs of the track-and-hold, ladder, preamplifiers, interpolating pairs, comparator and clock generator with 40 mismatch draws each, and `.noise`, then the model with 10,000 instances | dnl_yield_pct, sndr_db and the model's other figures | 3.9 to 5.0 min a corner |
 | agreement | nominal block runs and the model's thresholds, then lace_quantizer with a coarse staircase of 12.5 mV and four levels of 1.25 mV around each threshold | threshold_error_lsb | 13.9 min |
 | flow | the stock OpenROAD flow on lace_encoder, sky130hd, 6.67 ns, slow and fast libraries, 5% derate | setup_slack_ns and hold_slack_ns at each corner, route_violations, power_uw | 2.0 min |
 | core_decision | lace_core as comparators 6 to 9 and preamplifier 10, with the track-and-hold, ladder, bias, clock generator, the other eleven preamplifiers and strobe loads, the decision bench's samples | time_ns of comparator 8, wrong_decisions | 11 to 16 s a temperature |
+| wakeup | bias, clock generator with the strobe gates of fifteen comparators, track-and-hold, sixteen preamplifiers and fifteen interpolating pairs, inputs and references at 1.2 V, en falling and rising 300 ns later at one phase of clk, clk stopped after 45 cycles | wakeup_us, off_ns, runt_pulses | 13 to 14 s a phase and temperature, alone |
+| standby | lace_quantizer, inputs and references at 1.2 V, en low from 22 ns and clk stopped low from 50 ns | standby_ua | 12 to 13 s, alone |
 
 The whole CI run (`.ci/run` on a clean clone of commit a01ef32 with an empty HOME) took 33.8 min
 on eight cores, a little over the 30 min aimed at. Its simulations add up to 173 min. The spec
@@ -137,9 +178,14 @@ model fault's three model runs take most, and `signoff/lace_core.toml` for under
 two-core machine needs about an hour and a half. The longest single runs are the ramps, 14 to 19
 min each, and the agreement bench, 14 min.
 
+The power-down benches came later. The wake-up row runs 24 times (three corners, two
+temperatures, four phases of en) at 13 to 14 s of CPU each, and the standby row three times at
+12 to 13 s, with its fault three times more, about 6.3 CPU minutes in all when run alone on
+commit 590de86. The encoder bench gains about a second.
+
 Every transistor bench feeds the inputs through 100 Ohm a side, the clock through 50 Ohm with 100 ps edges,
-the references through 10 Ohm and the bias current with 1 MOhm across it, and contains lace_bias
-and lace_clkgen. The measurements that the project writes itself are in `lace/` with tests in
+the references through 10 Ohm, the bias current with 1 MOhm across it and en through 1 kOhm with
+100 ps edges, and contains lace_bias and lace_clkgen. en stays high unless a bench moves it. The measurements that the project writes itself are in `lace/` with tests in
 `tests/`.
 
 ## Source tree

@@ -227,3 +227,82 @@ spans only +-0.145 V, and the interpolating draws sweep +-40 mV, in 1.8 s and 3.
 comparators in one deck took 121 s for 16 cycles, so they run in groups of at most fifteen on
 one `lace_clkgen`, each group in its own deck. Forty track-and-hold copies in one deck took
 505 s, so they run in decks of five with KLU.
+
+## Synchroniser started in standby
+
+The first clock generator with en had three flip-flops and no preset. An operating point with
+en high and clk held still (a hand deck of `lace_clkgen` alone) came up enabled at some corners
+and not at others: with clk low at tt the strobe was held low, and with clk high at ss the clock
+generator was in standby. A latch keeps either state while clk is still, so the operating point
+was free to choose. Transient benches would have lost their first cycles, and the noise deck,
+which holds clk still, would have seen a tracking track-and-hold in place of a holding one. A
+preset now forces every stage to the enabled state once en has been high for over 100 ns, from
+two long pfets charging a capacitor, and lets go as soon as en falls. The same hand deck then
+came up enabled at every corner with clk high and low.
+
+## Race in transmission-gate flip-flops
+
+The first synchroniser used transmission-gate latches on two clock phases from two inverters.
+The second phase lags the first by an inverter delay, about 100 ps at ss, and during that
+overlap a stage could pass new data straight into the next, which would have moved
+track_enable into the high phase and cut a track pulse short. This was found by reading the
+circuit, not by a failed run. The latches are now clocked inverters, which pass no data while
+both phases overlap, and they take clk from the pin so that only one phase is charged from vdd.
+
+## Track delay longer with the gated clock input
+
+The nand that replaced the clock input inverter and the nand in the strobe buffer added about
+2.5 fF to clk_b, and the track delay grew by 9.7 ps at ss (`backend_clkgen.sp`, schematic). The
+clock input pfet was widened from 4 to 4.2 um. Against the first cut, the strobe delay then
+differs by -2.2, -3.6 and -0.7 ps and the track delay by +3.6, +1.8 and +1.1 ps at ss, tt and ff.
+
+## Decision time moved by the largest time step
+
+With en high, the decision bench at ss and -40 C gave 0.935 ns against 0.950 ns before the
+power-down mode. The same deck with a largest step of 0.02 ns in place of 0.2 ns gave 0.935 ns
+with the old clock generator and 0.934 ns with the new one, so the circuit moved by under 2 ps,
+and the 0.950 ns was the 0.2 ns step placing q's crossing on a time point (51.000 ns). The
+deck was left at its step.
+
+## Wake-up bench over a minute
+
+The first wake-up bench ran clk for its whole 2.7 us and took 124 s at tt, with 19,000 time
+points set by the clock edges. clk now stops low after 45 cycles, at least ten after en rises,
+and the largest step is 2 ns, which gives 12 s and the same wake-up time, 1.0385 us. The tails
+do not see clk.
+
+## Reading past the end of the wake-up run
+
+The wake-up run first ended 2.4 us after en rose, off the 1 ns grid that `linearize` writes, and
+the last reading lay past the end of the run with a wrong charge. At the phases 0.25 and 0.75 of
+clk that reading put preamplifier 1 outside its band, and the measurement refused the run. The
+run now ends at 2.8 us, on the grid, for every phase.
+
+## Tail turn-off read too early
+
+The first turn-off time was 11.5 ns at ss, shorter than the 26 ns time constant of the pull-down
+on vbn could give. As vbn falls, the charge of every tail gate leaves through the same 0 V return
+in the other direction and cancelled the tail current in the average. The turn-off time now
+waits until the size of the return current stays within 1%, which gives 30 to 62 ns.
+
+## Ready count racing the clock in the testbench
+
+The first encoder testbench raised en at half a period after a falling clk edge, which is the
+rising edge itself, and Icarus then counted one edge more or less than the design depending on
+the order of events. The phases are now off the edges (0.1, 0.3, 0.45, 0.55, 0.7 and 0.9 of a
+period after a falling edge).
+
+## Model bench stopped by new mismatch draws
+
+On the commit with the power-down mode, the model bench at tt stopped in the comparator
+threshold search: comparator 8 of the third group decided low up to 18.06 mV on the 2.5 mV
+ramp, so the fine ramp was centred on 19.31 mV with a half span of 1.5 mV, and there it
+decided high from its first reading at 17.83 mV. A hand run of the same copy on a 2 mV ramp
+flipped between 16.05 and 18.05 mV, so near its threshold the comparator is about 1 mV apart
+from one ramp to the next, and the fine span leaves only 0.25 mV beyond half the step before.
+The draws moved because the kit draws mismatch per device in netlist order, and the new
+devices in the bias and the clock generator come before the matched devices in every mismatch
+deck. The former clock generator and bias, with the new devices added but tied to their own
+rails, gave the same stop, so the circuit is not the cause. A fine ramp wider than the step of the ramp
+before would cover it. That change belongs to the characterisation and was not made with the
+power-down mode.
