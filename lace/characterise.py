@@ -376,7 +376,7 @@ def th_nominal(environment):
 def th_draw_run(environment, run, count, seed):
     sources, stop = th_sources(TH_DRAW_LEVELS)
     instances = sources + "\n" + "\n".join(
-        f"xcopy{n} clk_source inp_source inn_source hold_p{n} hold_n{n} level1 level2 level3 level4 vbn vdd 0 "
+        f"xcopy{n} clk_source en inp_source inn_source hold_p{n} hold_n{n} level1 level2 level3 level4 vbn vdd 0 "
         "th_copy" for n in range(1, count + 1))
     vectors = " ".join(f"v(hold_p{n})-v(hold_n{n})" for n in range(1, count + 1))
     folder = simulate(environment, "th_draws", f"th_draws_{run + 1}", seed=seed + run,
