@@ -303,6 +303,8 @@ from one ramp to the next, and the fine span leaves only 0.25 mV beyond half the
 The draws moved because the kit draws mismatch per device in netlist order, and the new
 devices in the bias and the clock generator come before the matched devices in every mismatch
 deck. The former clock generator and bias, with the new devices added but tied to their own
-rails, gave the same stop, so the circuit is not the cause. A fine ramp wider than the step of the ramp
-before would cover it. That change belongs to the characterisation and was not made with the
-power-down mode.
+rails, gave the same stop, so the circuit is not the cause. The last ramp of the search now spans 3 mV
+about the centre found before it, in 0.5 mV steps, which covers the 1.25 mV half step of the ramp
+before with the 1 mV of movement to spare. The model bench at tt and 1.62 V then ran through,
+with a DNL yield of 100% and an SNDR of 24.45 dB (`signoff sim` of the model bench on commit
+162d843, schematic blocks).
