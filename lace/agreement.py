@@ -20,6 +20,17 @@ def largest_difference(predicted, measured):
     return float(np.max(np.abs(error))), error
 
 
+def gain_and_offset(measured):
+    """Gain error in percent and offset in LSB of the straight line fitted to fifteen thresholds."""
+    measured = np.asarray(measured, float)
+    if measured.shape != (model.COMPARATORS,):
+        raise ValueError("expected fifteen thresholds")
+    if not np.all(np.isfinite(measured)):
+        raise ValueError("a threshold is not a finite number")
+    gain, offset = np.polyfit(model.NOMINAL_THRESHOLDS, measured, 1)
+    return float((gain - 1) * 100), float(offset / model.LSB)
+
+
 def main():
     folder = run_folder()
     header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
@@ -37,6 +48,11 @@ def main():
     for index in range(model.COMPARATORS):
         print(f"# {index + 1:10d}  {predicted[index] / model.LSB:11.4f}  {measured[index] / model.LSB:17.4f}  {error[index]:16.4f}")
     print(f"threshold_error_lsb = {largest:.4f}")
+
+    # the transistors' own line, for the datasheet
+    gain_error, offset = gain_and_offset(measured)
+    print(f"gain_error_pct = {gain_error:.3f}")
+    print(f"offset_error_lsb = {offset:.4f}")
 
 
 if __name__ == "__main__":

@@ -17,3 +17,16 @@ curves: setup build
 		--title "model at ss, 1.62 V, -40 C: 10,000 instances"
 	$(PYTHON) doc/curves.py decision doc/decision.png tt=$(CURVES_OUT)/params_tt.json \
 		ss=$(CURVES_OUT)/params_ss.json ff=$(CURVES_OUT)/params_ff.json
+
+# gain and offset of the transistor thresholds at each corner, for the datasheet
+THRESHOLDS_OUT := build/thresholds
+.PHONY: thresholds
+thresholds: setup build
+	@mkdir -p $(THRESHOLDS_OUT)
+	for corner in tt ss ff; do \
+		$(SIGNOFF) sim signoff/lace.toml agreement --corner $$corner > $(THRESHOLDS_OUT)/agreement_$$corner.log 2>&1 \
+			|| { tail -20 $(THRESHOLDS_OUT)/agreement_$$corner.log; exit 1; }; \
+		grep -E '^(# |threshold_error_lsb|gain_error_pct|offset_error_lsb)' build/signoff/lace.sim.agreement/spec/agreement/$$corner/run.log \
+			> $(THRESHOLDS_OUT)/$$corner.txt || exit 1; \
+	done
+	@grep -H -E '^(gain_error_pct|offset_error_lsb)' $(THRESHOLDS_OUT)/*.txt
