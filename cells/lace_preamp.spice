@@ -31,4 +31,16 @@ xr2c load_n2 load_n3 vss sky130_fd_pr__res_high_po_1p41 l=11.82
 xr2d load_n3 load_n4 vss sky130_fd_pr__res_high_po_1p41 l=11.82
 xr2e load_n4 load_n5 vss sky130_fd_pr__res_high_po_1p41 l=11.82
 xr2f load_n5 outn vss sky130_fd_pr__res_high_po_1p41 l=11.82
+
+* output clamp
+* at full imbalance both tails pull one output down to the common source of the pair on the high
+* hold node, and those input devices in triode tie the held value to an output that settles through
+* 18 kohm. each clamp is a follower from vdd onto one output, with its gate on the tap two segments
+* above the other output, which rises to vdd once that side carries no current. a fully
+* imbalanced preamplifier then keeps its input devices over vdsat, by 70 mv at ss and just at ss, 85 c.
+* near a crossing the tap is a third of the load drop above the output: under 3 na half an lsb away.
+* with the gate on the other output itself the clamp followed its slow settling into the held sample.
+* drawn as halves of w 2.5 in a quad with dummies, hence nf=2
+xclamp_p vdd load_p4 outn vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 nf=2 ad=1.45 as=1.45 pd=11.16 ps=11.16
+xclamp_n vdd load_n4 outp vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 nf=2 ad=1.45 as=1.45 pd=11.16 ps=11.16
 .ends lace_preamp

@@ -53,6 +53,79 @@ foreach i {0 9} {
     mcon [input_gate $i] [expr {$ring_high - 0.085}]
 }
 
+# output clamp beside the input row: dummy, xclamp_p xclamp_n xclamp_n xclamp_p, dummy, halves of w 2.5
+# its ring shares the right side of the input ring, and the output tracks run on underneath it
+set clamp_x 29.76
+set clamp_pitch 1.45
+set clamp_ring_high [expr {$row_y + 3.57}]
+for {set i 0} {$i < 6} {incr i} {
+    place [expr {$clamp_x + $clamp_pitch * $i}] $row_y
+    magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt xclamp$i w 2.5 l 0.5 nf 1 guard 0 topc 1 botc 0
+}
+proc clamp_left {i} {expr {$::clamp_x + $::clamp_pitch * $i + 0.145}}
+proc clamp_right {i} {expr {$::clamp_x + $::clamp_pitch * $i + 0.935}}
+proc clamp_gate {i} {expr {$::clamp_x + $::clamp_pitch * $i + 0.54}}
+ring 29.09 $ring_low [expr {$clamp_x + $clamp_pitch * 5 + 1.75}] $clamp_ring_high
+
+# clamp tracks: drains on vdd below the row, gates on the load taps above it
+set clamp_vdd_y [expr {$outn_y + 0.65}]
+set tap_p_y [expr {$row_y + 6.35}]
+set tap_n_y [expr {$tap_p_y + 0.7}]
+hwire metal2 $outp_y [expr {[input_right 8] + 0.16}] [expr {[clamp_left 3] + 0.16}]
+hwire metal2 $outn_y [expr {[input_right 7] + 0.16}] [expr {[clamp_left 4] + 0.16}]
+hwire metal2 $clamp_vdd_y [expr {[clamp_right 1] - 0.16}] 37.65
+hwire metal2 $tap_p_y 29.35 [expr {[clamp_gate 4] + 0.16}]
+hwire metal2 $tap_n_y [expr {[clamp_gate 2] - 0.16}] 38.45
+
+# sources to the outputs, drains to vdd, gates to the tap two segments above the other output
+foreach i {1 2 3 4} source_y [list $outn_y $outp_y $outp_y $outn_y] gate_y [list $tap_p_y $tap_n_y $tap_n_y $tap_p_y] {
+    vwire metal1 [clamp_left $i] [expr {$source_y - 0.15}] $row_low
+    via1 [clamp_left $i] $source_y
+    vwire metal1 [clamp_right $i] [expr {$clamp_vdd_y - 0.15}] $row_low
+    via1 [clamp_right $i] $clamp_vdd_y
+    vwire metal1 [clamp_gate $i] [expr {$row_y + 2.905}] [expr {$gate_y + 0.15}]
+    via1 [clamp_gate $i] $gate_y
+}
+
+# clamp dummies tied to the ring
+foreach i {0 5} {
+    foreach x [list [clamp_left $i] [clamp_right $i]] {
+        vwire metal1 $x [expr {$ring_low + 0.085}] $row_low
+        mcon $x [expr {$ring_low + 0.085}]
+    }
+    vwire metal1 [clamp_gate $i] [expr {$row_y + 2.905}] [expr {$clamp_ring_high - 0.085}]
+    mcon [clamp_gate $i] [expr {$clamp_ring_high - 0.085}]
+}
+
+# vdd comes up from the load terminals past the right end of the output tracks
+vwire metal2 37.5 $low_head [expr {$clamp_vdd_y + 0.15}]
+hwire metal2 $low_head 36.2 37.65
+
+# load_p4 is the lower u-turn of strips 3 and 7. it rises on strip 7, steps right above the
+# loads and crosses the output tracks on metal 1. the vias go after the wires they join,
+# because a wire painted over a via replaces the cut
+set tap_p_turn [expr {$block_top - 0.42}]
+set tap_p_rise [expr {$tail_y - 0.05}]
+vwire metal2 [strip 7] [expr {$block_y - 0.2}] [expr {$tap_p_turn + 0.15}]
+hwire metal2 $tap_p_turn [expr {[strip 7] - 0.15}] 29.65
+vwire metal1 29.5 $tap_p_turn $tap_p_rise
+vwire metal2 29.5 $tap_p_rise [expr {$tap_p_y + 0.15}]
+foreach {x y} [list [strip 7] [expr {$block_y - 0.2}] 29.5 $tap_p_turn 29.5 $tap_p_rise] {
+    via1 $x $y
+}
+
+# load_n4 is the lower bridge of strips 4 and 5. it crosses the loads on metal 1 and rises at the right edge
+set tap_n_cross 9.0
+set tap_n_x [expr {([strip 4] + [strip 5]) / 2}]
+# centred on low_head (2.9975 um) the via came out of the gds without its cut, so it sits at 3.0 um
+set bridge_y 3.0
+vwire metal2 $tap_n_x $bridge_y $tap_n_cross
+hwire metal1 $tap_n_cross $tap_n_x 38.3
+vwire metal2 38.3 $tap_n_cross [expr {$tap_n_y + 0.15}]
+foreach {x y} [list $tap_n_x $bridge_y $tap_n_x $tap_n_cross 38.3 $tap_n_cross] {
+    via1 $x $y
+}
+
 # input gates: inp and inn on the lower track, refp and refn on the upper one
 set lower_y [expr {$ring_high + 0.43}]
 set upper_y [expr {$lower_y + 1.05}]

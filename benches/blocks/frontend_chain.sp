@@ -185,5 +185,53 @@ foreach k 1 16
   end
 end
 echo "input_vds_min_mv = $input_vds"
+
+* input devices on the high hold node at full scale, both signs
+set input_sat = 1000
+foreach level -0.5 0.5
+  alter vd dc = $level
+  op
+  foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
+    if $level > 0
+      let sat = 1e3 * (v(pre_n{$k}) - v(xpre{$k}.tail1) - @m.xpre{$k}.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+    else
+      let sat = 1e3 * (v(pre_p{$k}) - v(xpre{$k}.tail2) - @m.xpre{$k}.xm3.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+    end
+    if sat < $input_sat
+      set input_sat = "$&sat"
+    end
+  end
+  let full_scale_mv = 1e3 * (v(pre_p8) - v(pre_n8))
+  print full_scale_mv
+end
+echo "input_sat_min_mv = $input_sat"
+
+* preamplifier 8 across two lsb either side of its crossing at -31.25 mV
+* linear_mv is the nearest input from the crossing at which the slope falls to 90 % of the gain
+save all @m.xpre8.xclamp_p.msky130_fd_pr__nfet_01v8_lvt[id] @m.xpre8.xclamp_n.msky130_fd_pr__nfet_01v8_lvt[id]
+dc vd -0.15625 0.09375 0.0025
+let d8 = v(pre_p8) - v(pre_n8)
+let slope8 = deriv(d8)
+let clamp8 = abs(@m.xpre8.xclamp_p.msky130_fd_pr__nfet_01v8_lvt[id]) + abs(@m.xpre8.xclamp_n.msky130_fd_pr__nfet_01v8_lvt[id])
+meas dc wide_cross when d8=0
+meas dc wide_gain find slope8 when d8=0
+let knee = 0.9 * wide_gain
+let above = wide_cross + 0.001
+meas dc knee_up when slope8=$&knee fall=1 from=$&above
+let below = wide_cross - 0.001
+meas dc knee_down when slope8=$&knee rise=last to=$&below
+let linear_mv = 1e3 * (knee_up - wide_cross)
+if wide_cross - knee_down < knee_up - wide_cross
+  let linear_mv = 1e3 * (wide_cross - knee_down)
+end
+foreach offset 0.03125 -0.03125 0.0625 -0.0625
+  let at = wide_cross + $offset
+  unlet clamp_at
+  meas dc clamp_at find clamp8 at=$&at
+  let clamp_na = 1e9 * clamp_at
+  let offset_lsb = $offset / 0.0625
+  print offset_lsb clamp_na
+end
+print linear_mv
 .endc
 .end
