@@ -33,7 +33,7 @@ Floorplan
    * - ``lace_preamp``
      - ``layout/lace_preamp.tcl``
      - 40 x 45.1
-     - two input pairs, two tails, two loads of six segments
+     - two input pairs, two tails, two loads of six segments, output clamp
    * - ``lace_slice``
      - ``layout/lace_slice.tcl``
      - 40 x 110.35
@@ -99,6 +99,9 @@ Matching and dummies
    * - Preamplifier input devices
      - one row of halves of w = 6 um: dummy, xm1 xm2 xm2 xm1, xm3 xm4 xm4 xm3, dummy, every
        half with its source on the same side
+   * - Preamplifier output clamp
+     - one row of halves of w = 2.5 um beside the input row, sharing the right side of its
+       ring: dummy, xclamp_p xclamp_n xclamp_n xclamp_p, dummy, sources on the left
    * - Preamplifier tails
      - one row of halves of w = 8.75 um: dummy, xm5 xm6 xm6 xm5, dummy
    * - Preamplifier and pair loads
@@ -114,6 +117,15 @@ Matching and dummies
    * - Array ends
      - a dummy column beside the first slice and one beside the end preamplifier, with
        resistor strips and transistors at the heights of the load and input rows
+
+The output clamp sits in the free space to the right of the input row, between the loads
+and the tail row. Its sources take the output tracks, which continue under the row from the
+input devices, and its drains take vdd from the load terminals on a metal 2 line at x = 37.5 um.
+Each gate goes to the tap two segments above the other output: load_p4 is the lower u-turn of
+strips 3 and 7 and rises on metal 2 over strip 7, and load_n4 is the lower bridge of strips 4
+and 5 and crosses the loads on metal 1 at 9 um to a metal 2 riser at x = 38.3 um. Both cross
+the output tracks on metal 1, and the two gate tracks run above the clamp at 28.2 um and
+28.9 um, clear of the hold buses on metal 3.
 
 Every dummy has all its terminals on vss, so LVS drops it. Splitting a transistor moves it
 to the model bin of its finger width, so the schematics carry the drawn finger count
@@ -136,20 +148,23 @@ included.
      - Slice (fF)
      - Core (fF)
    * - all wiring
-     - 262.0
-     - 1142.9
+     - 282.4
+     - 1244.5
    * - inp, inn (hold_p, hold_n)
-     - 9.4, 9.5
-     - 46.5, 47.3
+     - 9.8, 9.9
+     - 48.6, 49.0
    * - refp, refn
      - 4.0, 4.1
      - 4.0, 4.1 a slice
    * - preamplifier outp
-     - 15.8
-     - 15.8 a slice
+     - 19.4
+     - 19.4 a slice
    * - own and next (preamplifier outn)
-     - 13.7 and 5.2
-     - 18.9 between two slices
+     - 17.3 and 5.2
+     - 22.5 between two slices
+   * - load taps load_p4, load_n4
+     - 10.9, 9.1
+     - 10.9, 9.1 a slice
    * - comparator inputs
      - 8.0, 8.0
      -
@@ -165,7 +180,8 @@ included.
 
 The preamplifier's two outputs differ by about 3 fF, because outn runs to the neighbouring
 slice. That difference only shifts the settling of the preamplifier outputs by a few
-percent and does not enter the held threshold.
+percent and does not enter the held threshold. The output clamp and its tracks added about
+3.6 fF to each output and 0.4 fF to each hold bus of a slice.
 
 Checks
 ------

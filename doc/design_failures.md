@@ -133,6 +133,36 @@ threshold, yet no decision was wrong at any corner or crossing, so that lag stay
 The model must carry the first-sample error for large steps, and the preamplifier's headroom at
 full imbalance is the place to mend it.
 
+## First sample after a full-scale step
+
+The th_step bench, run on the extracted slice, held the first sample after a full-scale step
+28.90 mV (step down) and 27.73 mV (step up) from the settled value at ss, against the 7.8 mV
+row, and 24.60 and 24.34 mV at ss and 85 C. About 12 mV of it was left at the sampling edge
+with a tracking time constant of 1.02 ns, and about 16 mV more came while the sample was held.
+Both came from the input devices on the high hold node, which sit in triode at full imbalance
+and tie that node to an output and a tail settling through 18 kOhm, and the switch alone also
+missed its time constant because the 30 um pfet carries the low end at ss.
+
+Three clamps were tried, each with the pfet switches widened to 60 um and the hold capacitors
+reduced to 0.29 pF (th_step at ss, step down then up, extracted slice).
+
+| Clamp | ss | ss at 85 C | Run |
+|---|---|---|---|
+| two diode-connected nfet_01v8_lvt between the outputs, w = 5 um, l = 0.5 um | 6.83, 6.34 mV | 9.99, 9.89 mV | drawn and extracted, deck at the default tolerance |
+| a follower from vdd onto each output, gate on the other output | 1.30, 0.70 mV | 6.39, 5.62 mV | the diode drawing's extraction with the clamp terminals moved by hand, deck at the default tolerance |
+| a follower from vdd onto each output, gate on the tap two segments above the other output | 0.46, 0.88 mV | 3.21, 2.23 mV | drawn and extracted, final deck |
+
+The diode pair holds the two outputs one threshold apart around their common mode, which left
+the input devices 33 mV under vdsat at ss (frontend_chain, schematic). Wider diodes made it
+worse, with 9.6 to 10.3 mV at ss at four times the width (widths edited in the extraction). A
+follower references the low output to vdd through the other side, which carries no current at
+full imbalance, so the input devices of a fully imbalanced preamplifier stay in saturation. With its gate on the other output itself it
+followed that output's slow settling into the held sample (droop 7.35 and 6.58 mV at ss and
+85 C). The tap two segments above the output was kept. The step error after the fix is at most
+1.12 mV at tt, 0.88 mV at ss, 0.63 mV at ff and 3.21 mV at ss and 85 C, with a tracking time
+constant of 0.21 to 0.45 ns. Every figure, and the checks of the other rows, are in the section
+Step error of the front-end notes.
+
 ## Flow timing script could not read the libraries
 
 The first timing script on the routed encoder stopped with "invalid command name

@@ -12,7 +12,7 @@ lace_bias takes the 20 uA bench current into a diode-connected nfet_01v8 of w = 
 
 ## Preamplifier
 
-lace_preamp has two nfet_01v8_lvt pairs. One compares inp with refp and the other compares inn with refn, and their drains are crossed so that the output is proportional to (inp - inn) - (refp - refn). At the preamplifier's own threshold each pair is balanced, which keeps gm at its peak there. The input devices are w = 12 um, l = 0.5 um (6 um2), at 1.04 uA/um and gm/ID of 19.5 at tt. Each pair has its own tail of w = 17.5 um, l = 3 um (52.5 um2). The loads are sky130_fd_pr__res_high_po_1p41 with l = 76.8 um (18 kOhm, 0.45 V at 25 uA).
+lace_preamp has two nfet_01v8_lvt pairs. One compares inp with refp and the other compares inn with refn, and their drains are crossed so that the output is proportional to (inp - inn) - (refp - refn). At the preamplifier's own threshold each pair is balanced, which keeps gm at its peak there. The input devices are w = 12 um, l = 0.5 um (6 um2), at 1.04 uA/um and gm/ID of 19.5 at tt. Each pair has its own tail of w = 17.5 um, l = 3 um (52.5 um2). The loads are sky130_fd_pr__res_high_po_1p41 with l = 76.8 um (18 kOhm, 0.45 V at 25 uA). Two nfet_01v8_lvt followers of w = 5 um, l = 0.5 um clamp the outputs at full imbalance. Each runs from vdd onto one output, with its gate on the tap two load segments above the other output, and is described with the step error below.
 
 ## Interpolating pair
 
@@ -25,7 +25,7 @@ Three decks in benches/blocks are run by hand with `python3 -m lace.spice DECK -
 | Deck | Circuit | Prints |
 |---|---|---|
 | frontend_ladder | ladder with 10 Ohm on refp and refn | ladder_ohm, end_drop_mv, tapK_mv, tap_error_max_mv |
-| frontend_chain | ladder, bias, 16 preamplifiers, 15 interpolating pairs, each pair loaded with a 2 um2 lvt gate (about 20 fF with its wiring), end outputs on dummy gates | tail currents and ratios, supply_ma, output common modes, gains and time constants of preamplifier 8 and pair 8, tail_margin_mv, input_vds_min_mv |
+| frontend_chain | ladder, bias, 16 preamplifiers, 15 interpolating pairs, each pair loaded with a 2 um2 lvt gate (about 20 fF with its wiring), end outputs on dummy gates | tail currents and ratios, supply_ma, output common modes, gains and time constants of preamplifier 8 and pair 8, tail_margin_mv, input_vds_min_mv, input_sat_min_mv, linear_mv and clamp_na of preamplifier 8 |
 | frontend_offset | 30 preamplifiers at taps 8 and 9 and 30 interpolating pairs, each instance with its own mismatch draw | offset sigma of both, sigma of the common-mode difference of two preamplifiers |
 
 The bench's 20 uA source has 1 MOhm across it, so the diode carries 20.9 to 21.3 uA and every tail runs about 5% above its nominal current.
@@ -92,13 +92,77 @@ The interpolating gain at the crossings is in the crossings document: 3.91 at ff
 1.62 V with the passives low, and 5.77 at ss, -40 C and 1.62 V. The layout, its matching and its
 extracted wiring are described in the layout document.
 
+## Step error
+
+The first sample after a full-scale step must lie within 7.8 mV (differential) of its settled value at every corner at 100 MS/s. The th_step testbench (`benches/th_step.sp`) holds lace_quantizer through the bench fixture, so the track-and-hold sees the sixteen preamplifiers of the extracted slice, the ladder, lace_bias and lace_clkgen, with 100 Ohm a side at the input. The input steps from full scale to full scale of the other sign 0.6 ns after a clk rise and back 40 ns later. The settled value is the fourth sample of the same input, which the second and third samples already match within 1 mV and 0.1 mV at ss before the fix. Each sample is read 0.2 ns after track falls (the edge) and as the strobe rises.
+
+| Figure | Meaning |
+|---|---|
+| tracking_mv | first sample minus settled sample at the edge |
+| droop_mv | change of the first sample from the edge to the strobe, less the settled sample's own change |
+| step_mv | first sample minus settled sample at the strobe, which is the signed sum of the two parts and is held to 7.8 mV by the th_step row |
+| tau_ns | tracking time constant from 50 mV to 10 mV off the source level, of the slower hold node |
+
+Each figure is printed for the step down and then for the step up, and every value printed is judged. The deck runs at `reltol=3e-4` with KLU, because the held nodes float and the default tolerance moved step_mv by 0.65 mV at tt. One run takes 21 to 41 s of CPU time on one thread.
+
+Two mechanisms made the error. At full scale both tails of a preamplifier flow into one load, which falls to the common source of the pair on the high hold node, so the input devices on that node sit in triode. Their channels tie the hold node to an output and a tail that settle through 18 kOhm, which slows the end of tracking and moves the held value after the switch opens. The 30 um pfet switch, which carries the low end at ss, also left a tracking time constant of 1.02 ns against 0.55 ns.
+
+Each preamplifier now has an output clamp, a follower from vdd onto each output whose gate sits on the tap two segments above the other output. At full imbalance the other side carries no current and its tap rises to vdd, so the low output stays one Vgs below vdd and the input devices stay in saturation. At balance the tap is a third of the load drop above the output, so the clamp is off near every threshold. The track-and-hold pfet switches were widened from 30 to 60 um with their dummies from 15 to 30 um, and the hold capacitors reduced from 0.55 to 0.29 pF.
+
+The figures below are from `signoff sim signoff/lace.toml th_step --corner C` on the extracted slice, for commit a4508c4 with the same deck (before) and for this design (after). Each pair is the step down, then the step up. Where the two parts have opposite signs, step_mv is smaller than their sum.
+
+| Corner | View | tracking_mv | droop_mv | step_mv | tau_ns |
+|---|---|---|---|---|---|
+| tt | before | 1.68, 1.50 | 2.71, 2.32 | 4.39, 3.81 | 0.48, 0.49 |
+| ss | before | 12.25, 11.90 | 16.65, 15.83 | 28.90, 27.73 | 1.02, 1.01 |
+| ff | before | 0.33, 0.34 | 0.38, 0.30 | 0.71, 0.64 | 0.31, 0.32 |
+| ss at 85 C | before | 11.16, 11.05 | 13.44, 13.29 | 24.60, 24.34 | 0.84, 0.84 |
+| tt | after | 0.54, 0.48 | 0.58, 0.47 | 1.12, 0.95 | 0.21, 0.23 |
+| ss | after | 1.71, 1.74 | 1.25, 0.86 | 0.46, 0.88 | 0.40, 0.45 |
+| ff | after | 0.27, 0.24 | 0.37, 0.29 | 0.63, 0.53 | 0.17, 0.16 |
+| ss at 85 C | after | 0.48, 0.68 | 3.69, 2.90 | 3.21, 2.23 | 0.33, 0.36 |
+
+The frontend_chain deck prints the figures that show the clamp is off near the crossings. linear_mv is the distance from preamplifier 8's crossing at which its slope falls to 90% of its gain, clamp_na is the clamp current half an LSB and one LSB from that crossing, and input_sat_min_mv is the least drain-source voltage over vdsat of the input devices on the high hold node, over all sixteen preamplifiers at full scale of both signs. Before is the preamplifier of commit a4508c4 in the same deck without its clamp lines. All are schematic runs with `python3 -m lace.spice`.
+
+| Figure | Corner | Before | After |
+|---|---|---|---|
+| preamplifier gain | tt / ss / ff | 4.197 / 5.014 / 3.466 | 4.197 / 5.014 / 3.466 |
+| preamplifier gain | tt, 1.62 V, 85 C / ff, 1.62 V, 85 C, res high | 3.836 / 4.307 | 3.836 / 4.306 |
+| preamplifier output common mode | tt / ss / ff | 1.332 / 1.115 / 1.558 V | the same |
+| linear_mv | tt / ss / ff | 83.0 / 75.0 / 89.3 | 82.3 / 74.9 / 88.3 |
+| linear_mv | tt, 1.62 V, 85 C / ff, 1.62 V, 85 C, res high | 89.7 / 84.7 | 84.7 / 70.8 |
+| clamp_na at half an LSB / one LSB | tt / ss / ff | | 0.016 / 0.52, 0.0005 / 0.10, 0.10 / 1.1 |
+| clamp_na at half an LSB / one LSB | tt, 1.62 V, 85 C / ss, 1.62 V, 85 C / ff, 1.62 V, 85 C, res high | | 0.40 / 5.7, 0.56 / 10, 2.6 / 46 |
+| input_sat_min_mv | tt / ss / ff | 3 / -141 / 212 | 191 / 34 / 358 |
+| input_sat_min_mv | tt, 1.62 V, 85 C / ff, 1.62 V, 85 C, res high | -208 / -304 | -8 / -61 |
+| input_sat_min_mv | ss, 1.62 V, 85 C | | -38 |
+| preamplifier time constant | tt / ss / ff | 0.689 / 0.746 / 0.603 ns | 0.827 / 0.885 / 0.735 ns |
+| preamplifier time constant | tt, 1.62 V, 85 C / ff, 1.62 V, 85 C, res high | 0.727 / 0.808 ns | 0.895 / 1.019 ns |
+
+The clamp current at half an LSB is at most 2.6 nA, a hundredth of a percent of a tail, and gain and common mode are unchanged. At ss, 1.62 V and 85 C the fully imbalanced preamplifiers keep 0.6 to 4 mV over vdsat, and the least figure (-38 mV) belongs to preamplifiers 2 to 5 LSB from their crossings, where the clamp is only partly on. The clamp's gate and source capacitance slows the preamplifier by about 20% on the schematic.
+
+The other rows were checked on this design with one run each, on the extracted slice unless noted.
+
+| Bench | Corner | Figure | Before | After |
+|---|---|---|---|---|
+| decision | ss, -40 C | time_ns, wrong_decisions | 0.95 ns worst, 0 | 0.768 and 0.959 ns, 0 |
+| decision | ff, 85 C | time_ns, wrong_decisions | | 0.399 and 0.489 ns, 0 |
+| kickback | ss | worst peak_mv | 4.02 mV | 3.62 mV |
+| offset (schematic) | tt, 1.62 V, 85 C | vos_mv sigma | 3.71 mV of 30 samples | 3.53 mV of 12 samples |
+| power | tt | power_mw | 3.20 mW | 3.24 mW |
+| core_decision (`signoff run signoff/lace_core.toml`) | tt, ss, ff at -40 and 85 C | worst time_ns | 0.91 ns | 0.912 ns, DRC clean, LVS matched, fault caught |
+
+The before figures of decision, kickback, offset, power and core_decision are from the CI run quoted in the Results section of the LACE overview. The held full-scale difference at the edge rose from 1.010 to 1.032 times the input at tt (1.007 to 1.024 at ss and 1.012 to 1.039 at ff, th_step), because the wider switch injects more charge into less capacitance. The model takes the track-and-hold gain from its own block run, so its thresholds follow.
+
 ## Design failures
 
-The preamplifier offset and the interpolating gain at ff each failed in the first cut. Both are described, with cause and fix, in the design failure notes.
+The preamplifier offset and the interpolating gain at ff each failed in the first cut, and the first sample after a full-scale step missed its row at ss. Each is described, with cause and fix, in the design failure notes.
 
 ## Open points
 
 - The interpolating gain at ss, -40 C and 1.62 V with res_high_po high is 5.97, above the upper limit of 5.5. The gain is gm/ID times a fixed 0.3 V, and res_high_po alone spans about ±14% between its corners, so a fixed bias current cannot hold the gain inside a range of 4 to 5.5 at every corner. All 85 C cases lie between 4.05 and 5.15.
 - The time constants exceed the budgeted 0.65 ns and 0.4 ns. The load resistors add about 6 fF of their own capacitance at each output, and the preamplifier's larger input devices add drain and gate-drain capacitance. The margin for the 150 MS/s row must be confirmed on the decision and ramp benches.
 - The tails run about 5% high because of the 1 MOhm across the bias source, which brings the front end to 1.34 mA at tt against the budgeted 1.27 mA.
+- The output clamp slowed the preamplifier time constant by about 20% on the schematic, and the ramp at 150 MS/s was not rerun after it.
+- At 85 C and 1.62 V the preamplifiers 2 to 5 LSB from their crossings at full scale still sit up to 38 mV under vdsat (ss) and 61 mV (ff, res high). The step error there was 3.21 mV at ss and 85 C, and the ff crossing was not run with th_step.
 - The block offset decks ran at tt only. The threshold offset at 1.62 V and both temperature ends comes from the offset bench of the whole chain.
