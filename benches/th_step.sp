@@ -7,7 +7,7 @@ lace track-and-hold error on the first sample after a full-scale step
 vinp inp_source 0 pwl(0 1.45 15.6n 1.45 15.7n 0.95 55.6n 0.95 55.7n 1.45)
 vinn inn_source 0 pwl(0 0.95 15.6n 0.95 15.7n 1.45 55.6n 1.45 55.7n 0.95)
 
-* the held nodes float, so a loose tolerance leaves their charge off by up to 0.6 mV at tt.
+* the held nodes float, so a loose tolerance moved step_mv by 0.65 mV at tt.
 * this one agrees with a run at half the time step within 0.05 mV
 .option klu reltol=3e-4
 .save v(vdd) v(xdut.track) v(xdut.strobe) v(xdut.hold_p) v(xdut.hold_n)
