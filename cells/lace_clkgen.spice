@@ -52,11 +52,11 @@ xmatch_n hold_pass vdd hold_early vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58
 xmatch_p hold_pass vss hold_early vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsplit_n track_early hold_early vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsplit_p track_early hold_early vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* about 220 ff of switch and dummy gates, about 120 ps, the 4 um, 50 ff point scaled, delay table ss
+* about 220 ff of switch and dummy gates, the 4 um, 50 ff point scaled, delay table ss
 xtrack_n track hold_pass vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xtrack_p track hold_pass vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* about 400 ff since the pfet switches were doubled, about 100 ps, the same point scaled. the two
-* edges stayed within 11 ps of each other at ss with the doubled switches, so the drivers were kept
+* about 400 ff since the pfet switches were doubled, the same point scaled. at ss track_b rises from
+* 0.2 to 1.4 v in 95 ps and the two edges stay within 11 ps of each other, so the drivers were kept
 xtrack_b_n track_b track_early vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xtrack_b_p track_b track_early vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
