@@ -35,12 +35,12 @@ SEED_OFFSETS = {"ladder": 10, "th_draws": 20, "preamp": 30, "interp": 40, "compa
 DECISION_INPUTS = [0.1, 0.05, 0.02, 0.01, 0.005, 0.002, 0.001, 0.0005, 0.0003]
 
 # half span, step and tolerance of each ramp of the comparator offset search, each ramp centred on
-# the threshold that the one before found. the default tolerance of 1e-3 moves the thresholds of
-# mismatched copies by up to 3 mv and makes their decisions on a fine ramp chatter, so the fine
-# ramps run at 1e-4, which agrees with 3e-5 to within one 0.4 mv step. a copy's threshold can move
-# by about 1 mv from one ramp to the next, so the last ramp spans 3 mv beyond the centre that the
-# 2.5 mv steps before it found.
-COMPARATOR_RAMPS = [(0.08, 0.02, 1e-3), (0.015, 0.0025, 1e-4), (0.003, 0.0005, 1e-4)]
+# the threshold that the one before found. the default tolerance of 1e-3 moved a copy's threshold
+# at ff by more than 4.5 mv, out of the next ramp, and makes decisions on a fine ramp chatter, so
+# every ramp runs at 1e-4, which agrees with 3e-5 to within one 0.4 mv step. a copy's threshold can
+# still move by about 1 mv from one ramp to the next, so the last ramp spans 3 mv beyond the centre
+# that the 2.5 mv steps before it found.
+COMPARATOR_RAMPS = [(0.08, 0.02, 1e-4), (0.015, 0.0025, 1e-4), (0.003, 0.0005, 1e-4)]
 
 # the nominal threshold is refined further, because the decision times of inputs down to 0.3 mV are
 # measured beyond it, and the decision run shares the tolerance of this last ramp

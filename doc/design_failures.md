@@ -338,3 +338,19 @@ about the centre found before it, in 0.5 mV steps, which covers the 1.25 mV half
 before with the 1 mV of movement to spare. The model bench at tt and 1.62 V then ran through,
 with a DNL yield of 100% and an SNDR of 24.45 dB (`signoff sim` of the model bench on commit
 162d843, schematic blocks).
+
+## Coarse comparator ramp at the default tolerance
+
+The first CI run after the step-memory mend lost the model bench at ff and 1.62 V. Comparator 3
+of the third mismatch group decided low at 40 mV on the first ramp, which runs in 20 mV steps at
+the default tolerance, and high from 35.5 mV on the second ramp at `reltol=1e-4`, so the second
+ramp, centred on 50 mV with a half span of 15 mV, held no transition. Every ramp of the search
+now runs at `reltol=1e-4`. The model bench at ff and 1.62 V then gave a DNL yield of 100% and an
+SNDR of 23.02 dB (`signoff sim` of the model bench, schematic blocks).
+
+The same CI run gave a preamplifier offset sigma of 5.38 mV over the 40 draws at tt, against
+3.79 mV before the mend. The same draws with each clamp's gate tied to its own source gave
+5.38 mV again (hand run of the CI's preamplifier deck), so the clamp adds no offset. The new
+devices changed the draws, and both figures lie within the spread of a 40-draw estimate around
+the pooled 4.8 mV of the block offset decks.
+
