@@ -39,6 +39,11 @@ Verilator simulates two states, so an unknown bit can no longer leave the encode
 state is checked in Icarus by the encoder bench (row logic_reset), and ``lace.ramp`` still fails a
 run on any code bit that is mid-rail at a sampling instant.
 
+The cosimulation writes "XSPICE time is behind vtime" into the log about once every 100 ns of a
+ramp, with the two times apart by under 10 fs, which is the rounding of the Verilator build's
+own time. The message changes nothing in the run. In the CI run of commit aaf5e9c the ramp at ss
+logged it eleven times and saw every code.
+
 XSPICE lowers ngspice's truncation tolerance ``trtol`` from 7 to 1 for the whole circuit as soon
 as a deck holds an ``A`` device. The decks that hold the encoder set the control variable
 ``xtrtol`` to 7 before ``run``, so their transistors are integrated as in every bench without the

@@ -187,8 +187,7 @@ changes just before an edge, that edge may miss it and the next one counts as th
      - at the 256th rising edge of clk after en rises
      - ``lace_encoder``, ``encoder`` bench
 
-The figures below come from ``signoff sim`` runs of the ``wakeup`` and ``standby`` benches on
-commit 590de86, one corner at a time, and not from a CI run. The ``wakeup`` bench holds the
+The figures below come from the CI run of commit aaf5e9c. The ``wakeup`` bench holds the
 bias, the clock generator with the strobe gates of fifteen comparators, the track-and-hold, and
 the sixteen preamplifiers and fifteen interpolating pairs as schematics, with the inputs and
 references at 1.2 V. Each tail current is read through a 0 V source in the cell's vss and
@@ -220,7 +219,7 @@ averaged over each clk period. en falls and rises 300 ns later at four phases of
      - 2 us
      - ``wakeup``, schematic
    * - Turn-off time, en falling to every tail return within 1% of zero, at -40 and 85 C
-     - 33.5 and 52.5 ns
+     - 34.5 and 52.5 ns
      - 41.5 and 61.5 ns
      - 30.5 and 46.5 ns
      -
@@ -291,11 +290,12 @@ the offset rows run at 1.62 V.
 Characteristics
 ---------------
 
-Every figure below comes from the CI run of ``.ci/run`` on a clean clone of commit a01ef32,
-in which ``signoff run signoff/lace.toml`` simulated each bench at the corners named. The view
-says whether a figure is from the model, from a schematic run or from a run in which the
-fifteen slices are the extracted layout (Magic, capacitance only) and the front-end blocks are
-schematics with estimated wire loads. The model's blocks are schematic runs at the same corner,
+Every figure below comes from the CI run of ``.ci/run`` on a clean clone of commit aaf5e9c,
+in which ``signoff run signoff/lace.toml`` simulated each bench at the corners named, except
+where a row names another run. The view says whether a figure is from the model, from a
+schematic run or from a run in which the fifteen slices are the extracted layout (a reduced
+copy of Magic's extraction, capacitance only) and the front-end blocks are schematics with
+estimated wire loads. The model's blocks are schematic runs at the same corner,
 with 40 mismatch draws a block. A limit is the specification's, and a blank limit means that
 the figure has none.
 
@@ -327,8 +327,8 @@ the figure has none.
    * - Decision time, clk fall to q, 5 mV overdrive
      - every corner at -40 and 85 C
      - 0.37 ns (ff, -40 C)
-     - 0.50 to 0.65 ns (tt)
-     - 0.95 ns (ss, -40 C)
+     - 0.49 to 0.63 ns (tt)
+     - 0.93 ns (ss, -40 C)
      - 2.5 ns
      - ``decision``, extracted slice
    * - Wrong decisions, source moved to full scale of the other sign 0.6 ns after each clk rise
@@ -340,46 +340,53 @@ the figure has none.
      - ``decision``, extracted slice
    * - Threshold offset sigma, input-referred, untrimmed
      - tt, 1.62 V, -40 and 85 C, 30 samples
-     - 3.63 mV
+     - 3.27 mV
      -
-     - 3.71 mV
+     - 3.35 mV
      - 6 mV
      - ``offset``, schematic
    * - Kickback, peak at a ladder tap
      - tt, ss, ff
-     - 3.36 mV (tt)
+     - 3.61 mV (tt)
      -
-     - 4.02 mV (ss, tap 12)
+     - 3.79 mV (ff, tap 12)
      - 12 mV
      - ``kickback``, extracted slice
    * - Power of the quantizer at 100 MS/s, from vdd, refp, refn and the bias current
      - tt, 1.8 V, 2.3 MHz full-scale sine
      -
-     - 3.20 mW
+     - 3.25 mW
      -
      - 5 mW
      - ``power``, extracted slice
    * - Power of the encoder at 100 MS/s
      - typical library at 25 C and 1.8 V, 0.1 transitions a cycle on each therm input
      -
-     - 0.162 mW
+     - 0.291 mW
      -
      -
      - ``flow``, routed encoder
    * - Threshold agreement, model against transistors
      - tt
      -
-     - 0.014 LSB
+     - 0.038 LSB
      -
      - 0.2 LSB
      - ``agreement``, model and extracted slice
-   * - Nominal error of thresholds 1 and 15
-     - tt
+   * - Gain error of the thresholds, straight line fitted to all fifteen
+     - tt, ss, ff
+     - -5.72% (ff)
+     - -4.59% (tt)
+     - -3.80% (ss)
      -
-     - +0.19 and -0.19 LSB
+     - ``agreement`` (tt) and ``make thresholds`` (ss, ff), extracted slice
+   * - Offset of the same line
+     - tt, ss, ff
+     - -0.002 LSB (tt)
+     - -0.002 LSB (tt)
+     - +0.003 LSB (ff)
      -
-     -
-     - ``agreement``, extracted slice
+     - ``agreement`` (tt) and ``make thresholds`` (ss, ff), extracted slice
    * - DNL yield, every abs(DNL) at or below 0.5 LSB
      - each corner at 1.62 V, 10,000 instances
      - 100%
@@ -389,72 +396,72 @@ the figure has none.
      - ``model``, model
    * - Threshold offset sigma, largest of the fifteen
      - each corner at 1.62 V, 10,000 instances
-     - 3.59 mV (ss)
-     - 3.66 mV (tt)
-     - 3.81 mV (ff)
+     - 3.95 mV (ss)
+     - 4.01 mV (tt)
+     - 4.11 mV (ff)
      -
      - ``model``, model
    * - DNL sigma
      - each corner at 1.62 V, 10,000 instances
-     - 0.061 LSB (ss)
-     - 0.063 LSB (tt)
-     - 0.068 LSB (ff)
+     - 0.068 LSB (ss)
+     - 0.070 LSB (tt)
+     - 0.075 LSB (ff)
      -
      - ``model``, model
    * - Largest abs(DNL) of 10,000 instances
      - each corner at 1.62 V
-     - 0.28 LSB (ss)
-     - 0.29 LSB (tt)
-     - 0.30 LSB (ff)
+     - 0.31 LSB (ss)
+     - 0.32 LSB (tt)
+     - 0.33 LSB (ff)
      -
      - ``model``, model
    * - Largest abs(INL) of 10,000 instances, end-point fit
      - each corner at 1.62 V
-     - 0.34 LSB (ss)
-     - 0.35 LSB (tt)
-     - 0.36 LSB (ff)
+     - 0.38 LSB (ss)
+     - 0.39 LSB (tt)
+     - 0.40 LSB (ff)
      -
      - ``model``, model
    * - SNDR, 10 MHz full-scale sine at 100 MS/s, lowest of 100 instances (stretch)
      - each corner at 1.62 V
-     - 24.14 dB (ff)
-     - 24.34 dB (tt)
-     - 24.59 dB (ss)
+     - 23.02 dB (ff)
+     - 23.56 dB (tt)
+     - 23.77 dB (ss)
      - 23 dB
      - ``model``, model
    * - SNDR, median of the same 100 instances
      - each corner at 1.62 V
-     - 24.51 dB (ff)
-     - 24.69 dB (tt)
-     - 24.92 dB (ss)
+     - 23.45 dB (ff)
+     - 23.97 dB (tt)
+     - 24.18 dB (ss)
      -
      - ``model``, model
    * - Input-referred noise, rms, an estimate from .noise
      - each corner at 1.62 V
-     - 0.24 mV (ss)
-     - 0.32 mV (tt)
-     - 0.42 mV (ff)
+     - 0.23 mV (ss)
+     - 0.31 mV (tt)
+     - 0.40 mV (ff)
      -
      - ``model``, model
    * - Decision time, clk fall to q, 5 mV overdrive
      - each corner at 1.62 V
      - 0.62 ns (ff)
-     - 0.71 ns (tt)
+     - 0.70 ns (tt)
      - 0.73 ns (ss)
      -
      - ``model``, model
    * - Encoder setup slack at 150 MS/s, 5% derate
      - slow and fast library
-     - 0.534 ns (slow)
+     - 0.561 ns (slow)
      -
-     - 0.638 ns (fast)
+     - 0.650 ns (fast)
      - 0 ns
      - ``flow``, routed encoder
    * - Encoder hold slack, 5% derate
      - slow and fast library
-     - 0.363 ns (fast)
+     - 0.160 ns (fast)
      -
-     - 0.695 ns (slow)
+     - 0.639 ns (slow)
      - 0 ns
      - ``flow``, routed encoder
    * - Detailed-routing violations of the encoder
@@ -465,7 +472,18 @@ the figure has none.
      - 0
      - ``flow``, routed encoder
 
-The encoder is a 60 um by 60 um block of 111 standard cells (1027 um\ :sup:`2`) on sky130hd,
+The thresholds lie closer together than the ideal (k - 8) LSB, which is a gain error of the
+converter and not a linearity error. Two causes add up. The 10 Ohm source resistance of each
+reference drops about 2% of the ladder voltage, a little more at ff, where res_high_po is low,
+and a little less at ss. The track-and-hold holds the input difference about 3% larger than it
+tracks it, from the signal-dependent channel charge of its switches (a gain of 1.026 in the
+model's block run at tt and 1.62 V). Both scale every threshold alike, and the model carries
+both. The offset of the fitted line stays within 0.005 LSB at every corner, because the
+circuit is differential and the ladder is symmetric. The gain error at tt comes from the CI
+run, and those at ss and ff from ``make thresholds`` on the design of that commit, which runs
+the agreement bench at each corner.
+
+The encoder is a 60 um by 60 um block with 1587 um\ :sup:`2` of standard cells on sky130hd,
 routed by the stock OpenROAD flow. The drawn core with four slices measures 212.8 um by
 110.35 um, and the layout document describes its floorplan.
 
@@ -479,17 +497,17 @@ The PNG files are generated and committed with that script.
    :width: 70%
 
    Output code against the input difference at the sampling edge, from the ``ramp`` bench
-   at tt with fifteen extracted slices, in the CI run of commit a01ef32. The ramp moves
-   6.2 mV a cycle, so each step edge is placed to within one cycle. The thresholds at the
-   ends sit about 0.19 LSB inwards, because the 10 Ohm source resistance of each reference
-   drops 1% of the ladder voltage.
+   at tt with fifteen extracted slices, run by ``make curves`` on the design of commit
+   aaf5e9c. The ramp moves 6.2 mV a cycle, so each step edge is placed to within one cycle.
+   The thresholds at the ends sit about 0.3 LSB inwards, which is the gain error given
+   above.
 
 .. figure:: thresholds.png
    :width: 100%
 
    Threshold errors of the fifteen comparators (boxes span the quartiles, whiskers 0.5% to
    99.5%) and the DNL of codes 1 to 14, from the model at ss, 1.62 V and -40 C, 10,000
-   instances, in the CI run of commit a01ef32.
+   instances, run by ``make curves`` on the design of commit aaf5e9c.
 
 .. figure:: decision.png
    :width: 70%
@@ -497,8 +515,8 @@ The PNG files are generated and committed with that script.
    Decision time from the falling edge of clk to q at half supply against the overdrive at
    the converter input, at 1.62 V. The lines are the model's law t0 + tau ln(swing / v),
    referred to the input through the front end's gain at the threshold. The points are the
-   comparator runs of the model bench with the same clock generator delay added, in the CI
-   run of commit a01ef32, two at each overdrive because q rises one gate later than it
+   comparator runs of the model bench with the same clock generator delay added, run by
+   ``make curves`` on the design of commit aaf5e9c, two at each overdrive because q rises one gate later than it
    falls. The law follows the slower of the two. At ss one law does not fit the whole
    range: it lies above the slower points between about 0.03 and 1 mV at the input and up
    to 100 ps below them outside that range. The transistor ``decision`` bench gives its
@@ -522,9 +540,12 @@ What was not run
 - The offset sigma row (30 samples) runs at tt and 1.62 V only. The model runs at each
   corner at 1.62 V, with 40 draws a block.
 - The model's blocks are schematics with estimated wire loads, while the transistor benches
-  hold the extracted slice. The agreement bench compares the two at tt only.
+  hold the extracted slice. The ``model_agreement`` row compares the two at tt. The same
+  bench run by ``make thresholds`` at ss and ff, outside CI, gave 0.010 and 0.056 LSB.
 - The crossings of supply, temperature and passives (the crossings document) were run once
-  outside CI with each block's shortest bench and the decision bench.
+  outside CI with each block's shortest bench and the decision bench, on the design before
+  the power-down mode, the preamplifier clamps and the larger track-and-hold switches. They
+  have not been run again since.
 - The encoder's timing uses the flow's nominal RC extraction at both library corners, and
   its power comes from the flow's report with a stated input activity, not from a
   simulation of the codes.
@@ -534,16 +555,10 @@ What was not run
   slices is not in the wake-up figures. It stops clk after 45 cycles, ten or more after en
   rises, and runs en at four phases of clk.
 - No bench raises en with clk stopped, and the ``standby`` bench stops clk low only.
-- The CI run has not been repeated since the power-down mode was added. On commit 590de86,
-  single runs with en high gave 0.935 ns for the decision time at ss and -40 C (0.950 ns in the
-  CI run), 3.34 mV for the kickback at tt and 3.204 mW for the power at tt. The decision time
-  moved because the bench's 0.2 ns largest step had placed q's crossing on a time point, and
-  runs with a 0.02 ns step differ by under 2 ps between the two clock generators.
-- The flow on commit 590de86, with the wake-up count in the encoder, gave a setup slack of
-  0.561 ns (slow) and 0.650 ns (fast), a hold slack of 0.639 ns (slow) and 0.160 ns (fast), no
-  routing violations, 1587 um\ :sup:`2` of cells and 0.291 mW at 100 MS/s with the activity stated
-  above and en held high. The encoder figures in the characteristics are from commit a01ef32.
-- The added devices in the bias and the clock generator come before the matched devices in the
-  mismatch decks, so every draw of the ``offset`` and ``model`` benches has changed. The model
-  bench at tt then stopped in the comparator threshold search (Design failures, "Model bench
-  stopped by new mismatch draws"), and its figures were not measured on commit 590de86.
+- The ``th_step`` row runs at the three sign-off corners. At ss and 85 C, a single run of the
+  same bench outside CI gave 3.21 mV, where preamplifiers two to five LSB from their crossing
+  still come up to 38 mV under saturation while the fully imbalanced ones stay above it.
+- The mismatch draws of the ``offset`` and ``model`` benches follow the order of the devices in
+  each deck, so the devices added for the power-down and the clamps changed every draw. The
+  offset and model figures above moved within the spread of their sample sizes (the design
+  failure notes give the preamplifier draws as an example).

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed once before design work, against the specification alone, and the
 first cut on transistors was reviewed again before the core was drawn (findings 12 to 15), and
 the model, the agreement bench and the flow were reviewed as they were built (findings 16 to 22).
-Each finding below was worked through a concrete case at the worst corner. None eases a limit.
+The signed-off design was reviewed again when the power-down mode, the step-memory mend and
+the CI budget were planned (findings 23 to 30). Each finding below was worked through a concrete case at the worst corner. None eases a limit.
 The last column names the bench, test or run that covers it. Where that run belongs to
 later work, the column says so and the part stands in ``signoff/pending``.
 
@@ -204,3 +205,84 @@ later work, the column says so and the part stands in ``signoff/pending``.
        fine windows from the coarse run. The comparator draws are the largest share of the
        model bench and are the next place to save.
      - CI time in the README.
+   * - 23
+     - CI ran red on an idle eight-core machine. The ramp at ss and the ramp at 150 MS/s at ss
+       did not finish within their 20 min limit, the other ramps took 17.4 to 19.5 min each,
+       the whole run 50 min, and the deck runs alone added up to about 134 CPU minutes before
+       the command benches and the faults. Whether CI passed depended on the machine's load.
+     - high
+     - XSPICE lowers the truncation tolerance of the whole circuit once a deck holds an ``A``
+       device, so the decks with the encoder set it back to ngspice's default. The encoder
+       runs as a Verilator build in place of Icarus. The quantizer benches simulate a reduced
+       copy of Magic's extraction of the slice (shorted dummies dropped, parallel parts joined,
+       capacitors under 0.1 fF moved to vss), which signoff checks against the schematic. The
+       offset sweep covers +-24 mV. The model and agreement benches run their block and
+       staircase decks side by side. The CI budget document gives the runs before and after.
+     - CI time in the README: the CI run of commit aaf5e9c took 24.7 min on eight cores with
+       160.6 CPU minutes, and its longest ngspice run took 9.5 min (``ramp150`` at tt).
+   * - 24
+     - The first sample after a full-scale step lay 28.90 mV from its settled value at ss
+       (``th_step`` bench on the former design, extracted slice). About a third was left at the
+       sampling edge by a 1.02 ns tracking time constant, and the rest was droop while held,
+       because the input devices of fully imbalanced preamplifiers were in triode and tied the
+       hold node to outputs settling through 18 kOhm. At 150 MS/s and ss this gave wrong codes
+       after full-scale steps.
+     - high
+     - Each preamplifier output has a clamp, an nfet follower from vdd whose gate takes the
+       tap two segments down the other load, which keeps the input devices 34 mV above
+       saturation at full scale at ss. The track-and-hold's pfet switches are 60 um with 30 um
+       dummies and the hold capacitors 0.29 pF.
+     - ``th_step`` row at every corner: 1.11 mV at tt, 0.88 mV at ss and 0.60 mV at ff in the
+       CI run of commit aaf5e9c (extracted slice).
+   * - 25
+     - LACE drew its 3.2 mW whenever it was supplied, and a microcontroller had no way to turn
+       it off between bursts.
+     - medium
+     - en on lace_quantizer, lace_bias and lace_clkgen, en and ready on lace_encoder, as the
+       datasheet's power-down section describes. The planted fault ``bias_enable_polarity``
+       drives the vbn pull-down from en in place of its inverse.
+     - ``wakeup``, ``enable_runts``, ``standby`` and ``logic_ready`` rows, and the fault on the
+       ``standby`` row.
+   * - 26
+     - The transfer curve showed the thresholds closer together than ideal, and the datasheet
+       gave no gain or offset error.
+     - low
+     - The agreement bench prints the gain error and offset of the straight line fitted to the
+       fifteen transistor thresholds, and ``make thresholds`` runs it at every corner. The
+       datasheet gives both with their causes.
+     - ``agreement`` bench at tt in CI, ``make thresholds`` outside CI.
+   * - 27
+     - Waking up takes about 1.1 us, not ten cycles, because vbn carries about 22 pF of tail
+       gates and the 20 uA from ibias charges it.
+     - high
+     - The encoder's ready rises at the 256th rising clk edge after en rises, 2.56 us at
+       100 MS/s. The wake-up bench holds the bias with every preamplifier and interpolating
+       tail as its load and raises en at four phases of clk.
+     - ``wakeup`` row at every corner and both temperature ends: 1.15 us worst (ss, 85 C) in the
+       CI run of commit aaf5e9c (schematic). ``logic_ready`` row in the encoder bench.
+   * - 28
+     - A tracking time constant of 0.70 ns leaves the whole 7.8 mV at the sampling edge, and
+       the droop while held comes on top.
+     - medium
+     - Tracking and droop are budgeted apart (0.55 ns and 5 mV at ss) and printed apart by the
+       step bench. The time constant at ss is 0.40 to 0.44 ns and the droop 0.90 to 1.33 mV.
+     - ``th_step`` row, CI run of commit aaf5e9c (extracted slice). The same bench at ss and
+       85 C gave 3.21 mV in a single run outside CI.
+   * - 29
+     - The comparators' latches, output inverters and the clock buffers stay powered in
+       standby, and their minimum-length pfets leak about 6.7 uA at ff, 1.98 V and 85 C.
+     - medium
+     - A limit of 10 uA at that corner, with the figure given at every corner. No header switch,
+       because it would add resistance in the comparators' supply, where the margin before
+       tracking is 0.11 ns at ff.
+     - ``standby`` row at every corner: 7.51 uA at ff, 0.37 uA at tt and 0.29 uA at ss in the CI
+       run of commit aaf5e9c (extracted slice).
+   * - 30
+     - A pending row cannot take a bench out of CI, because signoff runs and prints it and a
+       pending row under which nothing fails is itself a failure.
+     - medium
+     - Every configuration in ``signoff/`` runs whole in CI. Runs that cannot fit are make
+       targets outside it (``make crossings``, ``make thresholds``, ``make curves``) with their
+       results in the documents.
+     - ``.ci/run``, which runs every configuration in ``signoff/`` and prints
+       ``signoff/pending``.

@@ -26,7 +26,7 @@ thresholds: setup build
 	for corner in tt ss ff; do \
 		$(SIGNOFF) sim signoff/lace.toml agreement --corner $$corner > $(THRESHOLDS_OUT)/agreement_$$corner.log 2>&1 \
 			|| { tail -20 $(THRESHOLDS_OUT)/agreement_$$corner.log; exit 1; }; \
-		grep -E '^(# |threshold_error_lsb|gain_error_pct|offset_error_lsb)' build/signoff/lace.sim.agreement/spec/agreement/$$corner/run.log \
+		grep -E '^(# |threshold_error_lsb|gain_error_pct|offset_error_lsb)' build/signoff/lace.sim.agreement/spec/agreement/$$corner/command.log \
 			> $(THRESHOLDS_OUT)/$$corner.txt || exit 1; \
 	done
 	@grep -H -E '^(gain_error_pct|offset_error_lsb)' $(THRESHOLDS_OUT)/*.txt
