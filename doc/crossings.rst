@@ -70,31 +70,31 @@ rising and the falling decision.
      - Wrong decisions
      - Result
    * - slow_cold
-     - 0.74, 0.95
+     - 0.74, 0.93
      - 0
      - pass
    * - fast_hot_low
-     - 0.53, 0.67
+     - 0.54, 0.65
      - 0
      - pass
    * - fast_hot_low_res_high
-     - 0.52, 0.64
+     - 0.54, 0.69
      - 0
      - pass
    * - fast_cold_high
-     - 0.37, 0.46
+     - 0.37, 0.45
      - 0
      - pass
    * - slow_hot_high
-     - 0.52, 0.66
+     - 0.51, 0.66
      - 0
      - pass
    * - slow_passives_low
-     - 0.72, 0.91
+     - 0.71, 0.92
      - 0
      - pass
    * - fast_passives_high
-     - 0.40, 0.49
+     - 0.40, 0.51
      - 0
      - pass
 
@@ -150,10 +150,11 @@ lace_th
 Deck ``benches/blocks/backend_th.sp``. Each hold node drives the sixteen preamplifiers on
 their ladder taps, with lace_ladder and lace_bias fed from the bench sources, one
 interpolating pair gate and 8 fF on every preamplifier output, and 40 fF of array wiring.
-The budgets are a track time constant of 0.6 ns at the low end of the input, a hold node
+The budgets are a track time constant of 0.55 ns at the low end of the input, a hold node
 within 1 mV of its final value before the sampling edge (settle margin at or above 0), the
-first held sample after a full-scale step within 1 mV of the settled one, and a differential
-gain within a few percent of 1. The first-sample error is given on hold_p and differentially.
+first held sample after a full-scale step within 1 mV of the settled one in this deck (the
+whole quantizer's th_step row allows 7.8 mV), and a differential gain within a few percent
+of 1. The first-sample error is given on hold_p and differentially.
 A negative margin means that the hold node reached 1 mV only in the following tracking
 phase. These figures are from the schematic.
 
@@ -169,54 +170,54 @@ phase. These figures are from the schematic.
      - Gain
      - Result
    * - slow_cold
-     - 0.86
-     - -7.17
-     - 3.90
-     - 21.35
-     - 1.006
-     - tau over, not settled, first sample over
+     - 0.37
+     - 0.17
+     - 2.78
+     - -0.83
+     - 1.024
+     - pass
    * - fast_hot_low
-     - 0.46
-     - 1.42
-     - -0.08
-     - 5.32
-     - 1.010
-     - first sample over
-   * - fast_hot_low_res_high
-     - 0.51
-     - 1.20
-     - -4.36
-     - 7.76
-     - 1.008
-     - first sample over
-   * - fast_cold_high
      - 0.21
-     - 2.60
-     - 0.12
+     - 2.11
+     - 0.47
+     - -0.22
+     - 1.042
+     - pass
+   * - fast_hot_low_res_high
+     - 0.23
+     - 1.29
+     - 1.57
+     - -2.73
+     - 1.034
+     - first sample over 1 mV
+   * - fast_cold_high
+     - 0.13
+     - 2.78
      - 0.30
-     - 1.014
+     - 0.17
+     - 1.047
      - pass
    * - slow_hot_high
-     - 0.38
-     - 0.97
-     - 1.33
-     - 5.44
-     - 1.007
-     - first sample over
+     - 0.20
+     - 1.53
+     - 1.84
+     - 0.85
+     - 1.030
+     - pass
    * - slow_passives_low
-     - 0.71
-     - 0.11
-     - 1.38
-     - 2.14
-     - 1.010
-     - tau over, first sample over
+     - 0.33
+     - 1.29
+     - 0.81
+     - 0.69
+     - 1.025
+     - pass
    * - fast_passives_high
-     - 0.31
-     - 1.52
-     - 0.79
-     - 7.13
-     - 1.009
-     - first sample over
+     - 0.16
+     - 2.05
+     - 1.34
+     - 0.48
+     - 1.043
+     - pass
 
 lace_clkgen
 -----------
@@ -237,39 +238,39 @@ capacitors as well as the devices.
      - Result
    * - slow_cold
      - 0.26
-     - 1.47
-     - -19
+     - 1.50
+     - -6
      - pass
    * - fast_hot_low
      - 0.19
-     - 0.80
-     - 19
-     - pass
+     - 0.83
+     - 26
+     - skew over
    * - fast_hot_low_res_high
      - 0.19
-     - 0.94
-     - 19
-     - pass
+     - 0.97
+     - 27
+     - skew over
    * - fast_cold_high
      - 0.14
-     - 0.57
-     - 21
-     - pass
+     - 0.59
+     - 28
+     - skew over
    * - slow_hot_high
      - 0.18
-     - 1.00
-     - 19
-     - pass
+     - 1.02
+     - 28
+     - skew over
    * - slow_passives_low
      - 0.26
-     - 1.23
-     - -19
+     - 1.26
+     - -6
      - pass
    * - fast_passives_high
      - 0.15
-     - 0.71
-     - 25
-     - pass
+     - 0.73
+     - 34
+     - skew over
 
 lace_comparator
 ---------------
@@ -297,44 +298,44 @@ figures are from the schematic.
    * - slow_cold
      - 0.80
      - 0.71
-     - 0.76
-     - 16.0
+     - 0.79
+     - 14.3
      - pass
    * - fast_hot_low
      - 0.55
      - 0.51
-     - 0.29
-     - 14.4
+     - 0.32
+     - 14.3
      - pass
    * - fast_hot_low_res_high
      - 0.55
      - 0.51
-     - 0.43
-     - 14.3
+     - 0.46
+     - 14.2
      - pass
    * - fast_cold_high
      - 0.39
      - 0.37
-     - 0.20
-     - 11.1
+     - 0.22
+     - 12.7
      - pass
    * - slow_hot_high
-     - 0.55
-     - 0.51
-     - 0.49
-     - 14.6
+     - 0.53
+     - 0.50
+     - 0.52
+     - 14.9
      - pass
    * - slow_passives_low
      - 0.80
      - 0.71
-     - 0.52
-     - 16.0
+     - 0.55
+     - 14.4
      - pass
    * - fast_passives_high
      - 0.43
      - 0.40
-     - 0.32
-     - 13.7
+     - 0.34
+     - 13.9
      - pass
 
 lace_bias, lace_preamp and lace_interp
@@ -345,10 +346,12 @@ The budgets are a preamplifier gain of 3.2 to 5.2, an interpolating gain of 4 to
 constants of 0.65 ns and 0.4 ns, a tail margin of at least 50 mV above saturation with an
 input at 0.95 V, and at least 0.15 V from drain to source on the input devices of
 preamplifiers 1 and 16 at their own thresholds. The last rule is set at fast_hot_low_res_high.
+The full-scale margin is the least drain-source voltage above saturation of the conducting
+input devices with the input at full scale, which the output clamps keep positive.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 10 10 10 10 12 12 14
+   :widths: 20 9 9 9 9 10 10 10 14
 
    * - Crossing
      - Preamp gain
@@ -357,69 +360,79 @@ preamplifiers 1 and 16 at their own thresholds. The last rule is set at fast_hot
      - Interp tau (ns)
      - Tail margin (mV)
      - Input vds (mV)
+     - Full-scale margin (mV)
      - Result
    * - slow_cold
      - 5.01
      - 5.77
-     - 0.75
+     - 0.88
      - 0.53
      - 172
      - 399
+     - 34
      - interp gain high, taus over
    * - fast_hot_low
      - 3.38
      - 3.91
-     - 0.61
+     - 0.75
      - 0.40
      - 213
      - 384
-     - interp gain low
+     - 29
+     - interp gain low, taus over
    * - fast_hot_low_res_high
      - 4.31
      - 5.10
-     - 0.81
+     - 1.02
      - 0.57
      - 211
      - 248
-     - taus over
+     - -61
+     - taus over, input devices in triode at full scale
    * - fast_cold_high
      - 4.10
      - 4.77
-     - 0.55
+     - 0.65
      - 0.38
      - 219
      - 821
+     - 431
      - pass
    * - slow_hot_high
      - 4.37
      - 5.04
-     - 0.83
+     - 1.02
      - 0.57
      - 168
      - 651
+     - 284
      - taus over
    * - slow_passives_low
      - 3.91
      - 4.43
-     - 0.57
+     - 0.67
      - 0.38
      - 174
      - 524
-     - pass
+     - 120
+     - taus over
    * - fast_passives_high
      - 4.48
      - 5.25
-     - 0.81
+     - 1.01
      - 0.57
      - 212
      - 594
+     - 261
      - taus over
 
 Misses
 ------
 
-No block stops working at any crossing, and the decision bench meets both of its rows at all
-seven. Five block budgets are missed.
+The figures above are from ``make crossings`` on the design of commit aaf5e9c, with the
+output clamps of the preamplifiers, the 60 um track-and-hold switches and the power-down
+mode. No block stops working at any crossing, and the decision bench meets both of its rows
+at all seven. Four block budgets are missed.
 
 The interpolating gain is 3.91 at fast_hot_low, below 4, and 5.77 at slow_cold, above 5.5.
 The gain is gm/ID times a fixed tail current times the res_high_po load. The load moves by
@@ -428,21 +441,22 @@ ratio of 1.48 across the crossings against the 1.375 of the budget. No choice of
 load length fits both ends while the tail current is fixed. The upper miss also stands at
 the ss sign-off corner. Both stand as open points of the front end.
 
-With the sixteen preamplifiers as its load the track-and-hold misses three budgets. The
-track time constant is 0.86 ns at slow_cold and 0.71 ns at slow_passives_low against 0.6 ns,
-and at slow_cold the hold node comes within 1 mV of its final value only in the following
-tracking phase. The first sample after a full-scale step is held more than 1 mV
-(differential) from the settled one at every crossing but fast_cold_high, by up to 21.35 mV
-at slow_cold. At full scale both pairs of every preamplifier steer their tail currents into
-one load, and that output falls to near the common source of the pair driven from the upper
-hold node, so its input device leaves saturation (about 20 mV from drain to source at
-slow_cold, against 0.43 V at fast_cold_high). Its channel capacitance then ties the
-hold node to an output that settles through the load resistor over several nanoseconds,
-both while tracking and after the switch opens. The low supply and the high passive corner
-make it worse, and fast_cold_high is the only crossing with both the high supply and the
-low passives.
+The preamplifier and interpolating time constants exceed 0.65 ns and 0.4 ns at six
+crossings. The clamps add their own capacitance to every preamplifier output, which took the
+preamplifier's time constant at tt from 0.69 ns to 0.83 ns. The decision bench, which carries
+both stages at every crossing, meets its rows.
 
-The preamplifier and interpolating time constants exceed 0.65 ns and 0.4 ns at four
-crossings, as they do at tt (0.69 ns and 0.47 ns). The load resistors add their own
-capacitance at each output. The decision bench, which carries both stages at every
-crossing, meets its rows.
+At fast_hot_low_res_high the conducting input devices of a preamplifier at full scale are
+61 mV under saturation, where the high resistor corner enlarges the load drop at the low
+supply, and the first held sample in the
+track-and-hold deck is then 2.74 mV from the settled one. That is above the deck's 1 mV and
+well within the 7.8 mV of the th_step row, which runs at the sign-off corners only.
+
+track_b rises 26 to 34 ps after track falls at the five crossings with fast devices or a high
+supply, against 25 ps. Doubling the pfet switches of the track-and-hold doubled the load of
+the track_b driver, which comes one inverter after the split. A larger track_b driver
+(24/48 um) loads the split inverter more and gave 45 ps at fast_passives_high, and a larger
+split inverter (6/12 um) gave 17 ps there and -37 ps at slow_cold, so the spread between the
+corners is in the two paths themselves and was not mended. Both switches open within 34 ps
+of each other, both sides of the track-and-hold alike, and the decision and step rows hold at
+every corner.

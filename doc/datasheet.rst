@@ -543,9 +543,8 @@ What was not run
   hold the extracted slice. The ``model_agreement`` row compares the two at tt. The same
   bench run by ``make thresholds`` at ss and ff, outside CI, gave 0.010 and 0.056 LSB.
 - The crossings of supply, temperature and passives (the crossings document) were run once
-  outside CI with each block's shortest bench and the decision bench, on the design before
-  the power-down mode, the preamplifier clamps and the larger track-and-hold switches. They
-  have not been run again since.
+  outside CI with each block's shortest bench and the decision bench, on the design of
+  commit aaf5e9c. Four block budgets are missed there, and no row.
 - The encoder's timing uses the flow's nominal RC extraction at both library corners, and
   its power comes from the flow's report with a stated input activity, not from a
   simulation of the codes.
