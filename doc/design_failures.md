@@ -354,3 +354,16 @@ The same CI run gave a preamplifier offset sigma of 5.38 mV over the 40 draws at
 devices changed the draws, and both figures lie within the spread of a 40-draw estimate around
 the pooled 4.8 mV of the block offset decks.
 
+
+## Switch edges apart at the fast crossings
+
+After the track-and-hold's pfet switches were doubled, the crossing runs of
+`backend_clkgen.sp` (schematic) put the rise of track_b 26 to 34 ps after the fall of track at
+the five crossings with fast devices or a high supply, against the 25 ps budget, and 6 ps
+before it at the slow ones. A track_b driver of 24/48 um in place of 16/32 um loads the split
+inverter more and gave 45 ps at fast_passives_high. A split inverter of 6/12 um in place of
+4/8 um gave 17 ps there and -37 ps at slow_cold. The spread between the corners lies in the
+pass gate of the track path against the inverter of the track_b path, so neither size fits
+every crossing, and the drivers were left as they were. The decision bench (both
+temperatures) and the th_step bench meet their rows at every corner, and the decision bench
+at every crossing.
