@@ -152,7 +152,7 @@ The other rows were checked on this design with one run each, on the extracted s
 | power | tt | power_mw | 3.20 mW | 3.24 mW |
 | core_decision (`signoff run signoff/lace_core.toml`) | tt, ss, ff at -40 and 85 C | worst time_ns | 0.91 ns | 0.912 ns, DRC clean, LVS matched, fault caught |
 
-The before figures of decision, kickback, offset, power and core_decision are from the CI run quoted in the Results section of the LACE overview. The held full-scale difference at the edge rose from 1.010 to 1.032 times the input at tt (1.007 to 1.024 at ss and 1.012 to 1.039 at ff, th_step), because the wider switch injects more charge into less capacitance. The model takes the track-and-hold gain from its own block run, so its thresholds follow.
+The before figures of decision, kickback, offset, power and core_decision are from the CI run of commit a01ef32. The held full-scale difference at the edge rose from 1.010 to 1.032 times the input at tt (1.007 to 1.024 at ss and 1.012 to 1.039 at ff, th_step), because the wider switch injects more charge into less capacitance. The model takes the track-and-hold gain from its own block run, so its thresholds follow.
 
 ## Design failures
 
