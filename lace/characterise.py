@@ -384,10 +384,10 @@ def th_draw_run(environment, run, count, seed):
     folder = simulate(environment, "th_draws", f"th_draws_{run + 1}", seed=seed + run,
                       parameters={"stop_time": stop}, instances=instances, vectors=vectors)
     time, columns = traces.read(folder / "th_draws.txt", 2 + count)
+    samples = settled_samples(TH_DRAW_LEVELS)
     gains, offsets = [], []
     for held in columns[2:]:
-        inputs, helds = held_samples(time, columns[0], columns[1], held, environment.vdd,
-                                     settled_samples(TH_DRAW_LEVELS))
+        inputs, helds = held_samples(time, columns[0], columns[1], held, environment.vdd, samples)
         gain, offset = np.polyfit(inputs, helds, 1)
         gains.append(float(gain))
         offsets.append(float(offset))
