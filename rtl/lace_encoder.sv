@@ -1,7 +1,7 @@
 `timescale 1ns / 1ns
 
 module lace_encoder #(
-    parameter int WAKE_CYCLES = 256
+    parameter int WAKE_CYCLES = 320
 ) (
     input  logic        clk,
     input  logic        rst_n,

@@ -5,7 +5,7 @@ module tb_lace_encoder;
     localparam real PERIOD = 10.0;
     localparam int  RANDOM_WORDS = 4096;
     localparam int  REPORT_LIMIT = 20;
-    localparam int  READY_CYCLES = 256;
+    localparam int  READY_CYCLES = 320;
 
     logic        clk = 1'b0;
     logic        rst_n;
