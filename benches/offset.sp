@@ -2,12 +2,13 @@ lace threshold offset of comparator 8
 .param period=10n
 .include include/sources.inc
 
-* differential ramp from -24 mV to +24 mV, 2 mV a cycle
-* the span is 6.5 sigma of the 3.7 mV offset, and a sample beyond it prints no value and fails.
-* the operating point starts every block settled at the first level, so one cycle leads in. the
-* clk rises then see odd millivolts, the grid on which the offsets were read before.
-vinp inp_source 0 pwl(0 1.188 10n 1.188 250n 1.212)
-vinn inn_source 0 pwl(0 1.212 10n 1.212 250n 1.188)
+* differential ramp of level_step a cycle, at level_first at the first clk rise (15 ns)
+* the operating point starts every block settled at the ramp's start, so one cycle leads in
+.param level_first=-23m level_step=8m levels=7
+.param ramp_start={level_first-level_step/2}
+.param ramp_end={ramp_start+levels*level_step}
+vinp inp_source 0 pwl(0 {1.2+ramp_start/2} 10n {1.2+ramp_start/2} {10n+levels*period} {1.2+ramp_end/2})
+vinn inn_source 0 pwl(0 {1.2-ramp_start/2} 10n {1.2-ramp_start/2} {10n+levels*period} {1.2-ramp_end/2})
 
 * front end and clock
 xth inp inn track track_b hold_p hold_n vdd 0 lace_th
@@ -175,8 +176,49 @@ cw_qb8 qb8 0 2.5f
 .save v(inp_source) v(inn_source) v(clk) v(q8) v(vdd)
 * klu takes a quarter off the run with the same threshold
 .option klu
-.tran 0.1n 266n 0 0.5n
+
+* coarse levels of 8 mV from -23 mV to +25 mV, then 2 mV levels across the first low-to-high
+* step that the coarse pass found. the offset is read on the fine pass alone, on the odd-millivolt
+* grid of a single 2 mV ramp across +-24 mV (6.5 sigma), in 12 cycles in place of 24. a sample
+* whose coarse pass finds no step writes nothing, so its reading fails.
 .control
-run
-wrdata offset.txt v(inp_source)-v(inn_source) v(clk) v(q8) v(vdd)
+let half = 0
+let coarse_first = -23m
+let coarse_step = 8m
+let coarse_levels = 7
+let stop = 16n + coarse_levels * 10n
+tran 0.1n $&stop 0 0.5n
+let half = mean(v(vdd)) / 2
+
+* the decision on each level is read just before the next clk rise
+let level = 0
+let before = 1
+let found = -1
+while level lt coarse_levels
+  let read_at = 24.9n + level * 10n
+  meas tran coarse_q8 find v(q8) at=$&read_at
+  if found lt 0
+    if coarse_q8 gt half
+      if before eq 0
+        let found = level
+      end
+    end
+  end
+  let before = coarse_q8 gt half
+  let level = level + 1
+end
+
+if found gt 0
+  let fine_first = coarse_first + (found - 1) * coarse_step
+  let fine_levels = 5
+  alterparam level_first=$&fine_first
+  alterparam level_step=2m
+  alterparam levels=$&fine_levels
+  reset
+  let stop = 16n + fine_levels * 10n
+  tran 0.1n $&stop 0 0.5n
+  wrdata offset.txt v(inp_source)-v(inn_source) v(clk) v(q8) v(vdd)
+else
+  echo "no step from low to high decisions on the coarse levels"
+end
 .endc

@@ -5,14 +5,13 @@ import json
 import math
 import os
 import sys
-import threading
 import time as clock
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from . import ROOT, spice, traces
+from . import ROOT, cores, spice, traces
 from .model import LSB
 
 DECKS = ROOT / "benches" / "model"
@@ -27,6 +26,9 @@ THREADS = 32
 
 PERIOD = 10e-9
 FIRST_STROBE = 10e-9
+
+# half span of the DC sweeps of the mismatch draws, 7.5 sigma of the preamplifier offset at ss
+DRAW_WINDOW = 0.04
 
 # seed offsets, so that each mismatch run has its own fixed draws; a deck run in parts adds the part
 SEED_OFFSETS = {"ladder": 10, "th_draws": 20, "preamp": 30, "interp": 40, "comparator_offset": 50}
@@ -64,7 +66,7 @@ class Environment:
         self.vdd = float(variables["SIGNOFF_VDD"])
         self.temp = float(variables["SIGNOFF_TEMP"])
         self.times = {}
-        self.slots = threading.BoundedSemaphore(jobs)
+        self.slots = cores.Slots(jobs)
 
 
 # measurements
@@ -209,7 +211,7 @@ def compose(environment, name, seed=None, parameters=None, instances="", vectors
 def simulate(environment, name, folder_name=None, **options):
     folder = environment.folder / (folder_name or name)
     deck = compose(environment, name, **options)
-    with environment.slots:
+    with environment.slots.take():
         started = clock.monotonic()
         spice.run(deck, folder)
         environment.times[folder.name] = clock.monotonic() - started
@@ -249,15 +251,17 @@ def ladder(environment, copies, seed=None):
 
 # preamplifier
 
-def preamp_transfer(inputs, taps, positive, negative, place):
-    """Gain, V_L, offset and output common mode of preamplifier place at its own crossing."""
+def preamp_transfer(inputs, taps, positive, negative, place, fit_range=True):
+    """Gain, V_L, offset and output common mode of preamplifier place at its own crossing.
+
+    V_L is NaN where fit_range is false, for a sweep that covers the offsets alone."""
     difference = positive - negative
     ideal = taps[place - 1] - taps[16 - place]
     crossing = zero_crossing(inputs, difference, ideal)
     gain = local_slope(inputs, difference, crossing, 0.002)
     if gain <= 0:
         raise traces.TraceError(f"preamplifier {place} does not rise with its input")
-    linear = tanh_range(inputs, difference, crossing, gain, 2 * LSB)
+    linear = tanh_range(inputs, difference, crossing, gain, 2 * LSB) if fit_range else math.nan
     common = float(np.interp(crossing, inputs, (positive + negative) / 2))
     return gain, linear, crossing - ideal, common
 
@@ -265,9 +269,9 @@ def preamp_transfer(inputs, taps, positive, negative, place):
 def preamp(environment, places, seed=None):
     """Transfer of preamplifiers at the listed places of one ladder, each swept across its own crossing.
 
-    The DC sweep needs up to 100 iterations a point where the pairs are far from balance at ss and
-    -40 C, so each preamplifier gets its own input, moved by its ideal crossing, and the sweep
-    covers only the tanh fit window.
+    Every point of the DC sweep falls back to gmin stepping, so each preamplifier gets its own
+    input, moved by its ideal crossing, and the sweep covers only the tanh fit window, or for the
+    draws only their offsets, whose V_L the model does not use.
     """
     lines = []
     for n, place in enumerate(places, 1):
@@ -279,13 +283,15 @@ def preamp(environment, places, seed=None):
         lines.append(f"xpreamp{n} inp{n} inn{n} tap{place} tap{17 - place} vbn vdd 0 loaded_preamp")
     vectors = " ".join(f"v(tap{k})" for k in range(1, 17)) + " " + " ".join(
         f"v(xpreamp{n}.outp) v(xpreamp{n}.outn)" for n in range(1, len(places) + 1))
-    window = 2 * LSB + 0.02
+    window = 2 * LSB + 0.02 if seed is None else DRAW_WINDOW
+    step = 0.001
     folder = simulate(environment, "preamp", "preamp" if seed is None else "preamp_draws", seed=seed,
-                      parameters={"sweep_low": -window, "sweep_high": window, "sweep_step": 0.001},
+                      parameters={"sweep_low": -window, "sweep_high": window, "sweep_step": step},
                       instances="\n".join(lines), vectors=vectors)
-    sweep, columns = traces.read(folder / "preamp.txt", 16 + 2 * len(places), rows=100)
+    sweep, columns = traces.read(folder / "preamp.txt", 16 + 2 * len(places), rows=round(2 * window / step) + 1)
     taps = np.array([column[0] for column in columns[:16]])
-    results = [preamp_transfer(sweep + (place - 8.5) * LSB, taps, columns[16 + 2 * n], columns[17 + 2 * n], place)
+    results = [preamp_transfer(sweep + (place - 8.5) * LSB, taps, columns[16 + 2 * n], columns[17 + 2 * n], place,
+                               fit_range=seed is None)
                for n, place in enumerate(places)]
     return [list(values) for values in zip(*results)]
 
@@ -295,7 +301,7 @@ def preamp(environment, places, seed=None):
 def interp(environment, copies, input_cm, seed=None):
     """Transfer of separate pairs on one input, across the tanh fit window, or across the offsets of
     the draws alone, because the DC sweep converges slowly where a pair is far from balance."""
-    window = LSB + 0.02 if seed is None else 0.04
+    window = LSB + 0.02 if seed is None else DRAW_WINDOW
     instances = "\n".join(f"xcopy{n} inp inn outp{n} outn{n} vbn vdd 0 loaded_interp" for n in range(1, copies + 1))
     vectors = " ".join(f"v(outp{n}) v(outn{n})" for n in range(1, copies + 1))
     folder = simulate(environment, "interp", "interp" if seed is None else "interp_draws", seed=seed,
@@ -633,7 +639,8 @@ def main(argv=None):
                         help=f"mismatch draws a block, 0 or {DRAWS_MIN} or more")
     parser.add_argument("--seed", type=int, required=True)
     parser.add_argument("--out", required=True)
-    parser.add_argument("--jobs", type=int, default=JOBS, help="ngspice runs at once, each on one thread")
+    parser.add_argument("--jobs", type=int, default=JOBS,
+                        help="most ngspice runs at once, each on one thread, beyond the first only on idle cores")
     arguments = parser.parse_args(argv)
     if 0 < arguments.draws < DRAWS_MIN or arguments.draws < 0:
         parser.error(f"--draws must be 0 or at least {DRAWS_MIN}")

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import ROOT, spice, traces
+from . import ROOT, cores, spice, traces
 from .model import COMPARATORS, LSB
 
 COMMON_MODE = 1.2
@@ -190,10 +190,15 @@ def fine_plans(estimates):
     return plans
 
 
-def run_parts(pool, header, netlist, folder, name, plans, analog=False):
+def run_parts(pool, slots, header, netlist, folder, name, plans, analog=False):
     """Runs one staircase deck for each plan side by side, and reads each once all have ended."""
     folders = [Path(folder) / f"{name}_{index}" for index in range(1, len(plans) + 1)]
-    runs = [pool.submit(spice.run, deck(BENCHES / f"{name}.sp", header, netlist, plan), part)
+
+    def run(text, part):
+        with slots.take():
+            return spice.run(text, part)
+
+    runs = [pool.submit(run, deck(BENCHES / f"{name}.sp", header, netlist, plan), part)
             for plan, part in zip(plans, folders)]
     for run in runs:
         run.result()
@@ -205,8 +210,9 @@ def measure(header, netlist, folder, jobs=JOBS):
     for body in ("coarse.sp", "fine.sp"):
         check_definitions(netlist, BENCHES / body)
 
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        parts = run_parts(pool, header, netlist, folder, "coarse", coarse_plans(), analog=True)
+    slots = cores.Slots(jobs)
+    with ThreadPoolExecutor(max_workers=max(COARSE_PARTS, FINE_PARTS)) as pool:
+        parts = run_parts(pool, slots, header, netlist, folder, "coarse", coarse_plans(), analog=True)
         bits = np.concatenate([part_bits[LEAD_IN:] for part_bits, _ in parts])
         outputs = np.concatenate([part_outputs[LEAD_IN:] for _, part_outputs in parts])
         coarse = coarse_levels()
@@ -216,7 +222,7 @@ def measure(header, netlist, folder, jobs=JOBS):
             estimates.append(zero_crossing(coarse, outputs[:, index], index + 1))
 
         plans = fine_plans(estimates)
-        bits = np.concatenate(run_parts(pool, header, netlist, folder, "fine", [levels for levels, _, _ in plans]))
+        bits = np.concatenate(run_parts(pool, slots, header, netlist, folder, "fine", [levels for levels, _, _ in plans]))
     levels, owners, passes = (np.concatenate(columns) for columns in zip(*plans))
     return thresholds(levels, owners, passes, bits)
 

@@ -210,6 +210,28 @@ def test_preamplifiers_are_read_at_their_own_places(environment, monkeypatch):
     assert commons == pytest.approx([1.3] * 16, abs=1e-6)
 
 
+def test_preamplifier_draws_sweep_their_offsets_alone(environment, monkeypatch):
+    taps = 0.95 + (2 * np.arange(1, 17) - 1) / 32 * 0.5
+    sweep = np.arange(-0.04, 0.0405, 0.001)
+    decks = []
+
+    def run(deck, folder):
+        decks.append(deck)
+        folder.mkdir(parents=True, exist_ok=True)
+        vectors = [np.full_like(sweep, tap) for tap in taps]
+        for offset in (0.003, -0.005):
+            difference = 0.9 * np.tanh(4.2 * (sweep - offset) / 0.9)
+            vectors += [1.3 + difference / 2, 1.3 - difference / 2]
+        np.savetxt(folder / "preamp.txt", np.column_stack([column for vector in vectors for column in (sweep, vector)]))
+
+    monkeypatch.setattr(characterise.spice, "run", run)
+    gains, linears, offsets, commons = characterise.preamp(environment, [8, 8], seed=1130)
+    assert ".param sweep_low=-0.04" in decks[0] and ".param sweep_high=0.04" in decks[0]
+    assert offsets == pytest.approx([0.003, -0.005], abs=2e-5)
+    assert gains == pytest.approx([4.2, 4.2], rel=2e-3)
+    assert all(np.isnan(linears))
+
+
 def test_decks_carry_the_header_and_the_draw(environment):
     deck = characterise.compose(environment, "ladder", seed=1101, instances="x1", vectors="v(a)")
     lines = deck.split("\n")
@@ -243,6 +265,7 @@ def test_runs_beyond_the_jobs_wait(tmp_path, monkeypatch):
     variables = {"SIGNOFF_HEADER": __file__, "SIGNOFF_NETLIST": __file__, "SIGNOFF_DIR": str(tmp_path),
                  "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27", "SIGNOFF_PROCESS": "tt"}
     environment = characterise.Environment(variables, jobs=2)
+    environment.slots.load = lambda: 0
     lock = threading.Lock()
     running, most = [0], [0]
 
