@@ -71,6 +71,10 @@ class Environment:
 
 # measurements
 
+class NoCrossing(traces.TraceError):
+    """A transfer that does not change sign within its sweep."""
+
+
 def zero_crossing(x, y, near):
     """The x at which y changes sign, by linear interpolation, nearest to near."""
     x, y = np.asarray(x, float), np.asarray(y, float)
@@ -79,7 +83,7 @@ def zero_crossing(x, y, near):
     places = list(x[found] - y[found] * (x[found + 1] - x[found]) / (y[found + 1] - y[found]))
     places += list(x[sign == 0])
     if not places:
-        raise traces.TraceError("no zero crossing")
+        raise NoCrossing("no zero crossing")
     places = np.array(places)
     return float(places[np.argmin(np.abs(places - near))])
 
@@ -270,8 +274,9 @@ def preamp(environment, places, seed=None):
     """Transfer of preamplifiers at the listed places of one ladder, each swept across its own crossing.
 
     Every point of the DC sweep falls back to gmin stepping, so each preamplifier gets its own
-    input, moved by its ideal crossing, and the sweep covers only the tanh fit window, or for the
-    draws only their offsets, whose V_L the model does not use.
+    input, moved by its ideal crossing, and the sweep covers only the tanh fit window. The draws
+    are swept across their offsets alone, whose V_L the model does not use, and again across the
+    whole window where a crossing lies beyond that span.
     """
     lines = []
     for n, place in enumerate(places, 1):
@@ -283,17 +288,26 @@ def preamp(environment, places, seed=None):
         lines.append(f"xpreamp{n} inp{n} inn{n} tap{place} tap{17 - place} vbn vdd 0 loaded_preamp")
     vectors = " ".join(f"v(tap{k})" for k in range(1, 17)) + " " + " ".join(
         f"v(xpreamp{n}.outp) v(xpreamp{n}.outn)" for n in range(1, len(places) + 1))
-    window = 2 * LSB + 0.02 if seed is None else DRAW_WINDOW
-    step = 0.001
-    folder = simulate(environment, "preamp", "preamp" if seed is None else "preamp_draws", seed=seed,
-                      parameters={"sweep_low": -window, "sweep_high": window, "sweep_step": step},
-                      instances="\n".join(lines), vectors=vectors)
-    sweep, columns = traces.read(folder / "preamp.txt", 16 + 2 * len(places), rows=round(2 * window / step) + 1)
-    taps = np.array([column[0] for column in columns[:16]])
-    results = [preamp_transfer(sweep + (place - 8.5) * LSB, taps, columns[16 + 2 * n], columns[17 + 2 * n], place,
-                               fit_range=seed is None)
-               for n, place in enumerate(places)]
-    return [list(values) for values in zip(*results)]
+    whole = 2 * LSB + 0.02
+
+    def sweep_across(window, name):
+        step = 0.001
+        folder = simulate(environment, "preamp", name, seed=seed,
+                          parameters={"sweep_low": -window, "sweep_high": window, "sweep_step": step},
+                          instances="\n".join(lines), vectors=vectors)
+        sweep, columns = traces.read(folder / "preamp.txt", 16 + 2 * len(places), rows=round(2 * window / step) + 1)
+        taps = np.array([column[0] for column in columns[:16]])
+        results = [preamp_transfer(sweep + (place - 8.5) * LSB, taps, columns[16 + 2 * n], columns[17 + 2 * n],
+                                   place, fit_range=seed is None)
+                   for n, place in enumerate(places)]
+        return [list(values) for values in zip(*results)]
+
+    if seed is None:
+        return sweep_across(whole, "preamp")
+    try:
+        return sweep_across(DRAW_WINDOW, "preamp_draws")
+    except NoCrossing:
+        return sweep_across(whole, "preamp_draws_whole")
 
 
 # interpolating pair

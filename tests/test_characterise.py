@@ -232,6 +232,27 @@ def test_preamplifier_draws_sweep_their_offsets_alone(environment, monkeypatch):
     assert all(np.isnan(linears))
 
 
+def test_preamplifier_draws_beyond_the_span_are_swept_again_across_the_window(environment, monkeypatch):
+    taps = 0.95 + (2 * np.arange(1, 17) - 1) / 32 * 0.5
+    windows = []
+
+    def run(deck, folder):
+        window = float(deck.split(".param sweep_high=")[1].split()[0])
+        windows.append(window)
+        sweep = np.arange(-window, window + 0.0005, 0.001)
+        folder.mkdir(parents=True, exist_ok=True)
+        vectors = [np.full_like(sweep, tap) for tap in taps]
+        for offset in (0.003, -0.052):
+            difference = 0.9 * np.tanh(4.2 * (sweep - offset) / 0.9)
+            vectors += [1.3 + difference / 2, 1.3 - difference / 2]
+        np.savetxt(folder / "preamp.txt", np.column_stack([column for vector in vectors for column in (sweep, vector)]))
+
+    monkeypatch.setattr(characterise.spice, "run", run)
+    _, _, offsets, _ = characterise.preamp(environment, [8, 8], seed=1130)
+    assert windows == pytest.approx([0.04, 0.145])
+    assert offsets == pytest.approx([0.003, -0.052], abs=2e-5)
+
+
 def test_decks_carry_the_header_and_the_draw(environment):
     deck = characterise.compose(environment, "ladder", seed=1101, instances="x1", vectors="v(a)")
     lines = deck.split("\n")
