@@ -111,31 +111,59 @@ xstage2_slave_keep_p2 stage2_slave clk stage2_slave_keep_up vdd sky130_fd_pr__pf
 xstage2_slave_keep_n2 stage2_slave sync_clk_b stage2_slave_keep_down vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xstage2_slave_keep_n1 stage2_slave_keep_down stage2_slave_out vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* preset
-* a latch keeps either state with clk still, so an operating point could start the
-* synchroniser in standby with en high. preset forces both stages to the enabled state
-* once en has been high for far longer than the synchroniser takes, and lets go with en at
-* once. in use it only confirms what the stages hold.
-xen_invert_n en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xen_invert_p en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* two l 20 pfets in series charge 26 ff of cap_mim_m3_1 and the nand gates in about 140 ns at
-* ff, the fastest corner, and the 0.42 um nfet empties it in under 1 ns when en falls
-xen_slow_p1 en_slow_mid en_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xen_slow_p2 en_slow en_b en_slow_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xen_slow_n en_slow en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xen_slow_c en_slow vss sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
-xpreset_nand_p1 preset_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xpreset_nand_p2 preset_b en_slow vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xpreset_nand_n1 preset_b en preset_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpreset_nand_n2 preset_mid en_slow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpreset_n preset preset_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpreset_p preset preset_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* standby clear
+* a latch keeps either state while clk is still, so after en falls with clk stopped the
+* synchroniser alone could leave strobe high or the track-and-hold in hold. while en is low, each
+* timer charges as long as clk stays at its own level and empties at the other, and the clear
+* forces both stages to standby once either has run out. that takes longer than any phase of a
+* 10 mhz clk, so the clear only ends a phase that clk has already held for too long. every
+* device but the timers' is minimum, because each drives only its neighbours and every pfet
+* leaks in standby.
+* clk for the high timer, apart from the synchroniser's
+xstill_clk_b_n still_clk_b clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xstill_clk_b_p still_clk_b clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* 215 um of res_high_po_0p35 charges the gate of a w 12, l 6 pfet. that gate grows at the fast
+* corner, where the resistor is low, so each timer runs out 61 to 81 ns after the last clk edge
+* at tt, ss and ff at -40 and 85 c (enable bench). a mim capacitor would follow the resistor.
+xlow_enable low_supply en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xlow_switch low_feed clk low_supply vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xlow_r low_feed low_timer vss sky130_fd_pr__res_high_po_0p35 l=215
+xlow_c vdd low_timer vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xlow_empty low_timer clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlow_hold low_timer en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlow_sense_n low_running low_timer vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlow_sense_p low_running low_timer vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xhigh_enable high_supply en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xhigh_switch high_feed still_clk_b high_supply vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xhigh_r high_feed high_timer vss sky130_fd_pr__res_high_po_0p35 l=215
+xhigh_c vdd high_timer vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xhigh_empty high_timer still_clk_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhigh_hold high_timer en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhigh_sense_n high_running high_timer vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhigh_sense_p high_running high_timer vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* clear is high while en is low and either timer has run out, and falls with en at once
+xclear_n1 clear en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xclear_n2 clear low_running clear_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xclear_n3 clear_mid high_running vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xclear_p1 clear_up en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xclear_p2 clear low_running clear_up vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xclear_p3 clear high_running clear_up vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xclear_b_n clear_b clear vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xclear_b_p clear_b clear vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* the second stage's master is cleared only once strobe_enable is low. with clk stopped high,
+* clk_b then rises after the strobe gate has closed and no strobe starts.
+xstrobe_off_n strobe_off strobe_enable vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xstrobe_off_p strobe_off strobe_enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xclear_late_n1 clear_late_b clear clear_late_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xclear_late_n2 clear_late_mid strobe_off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xclear_late_p1 clear_late_b clear vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xclear_late_p2 clear_late_b strobe_off vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * the nfets outdrive the pull-up of a 0.84 um and a 0.42 um pfet in series, and the pfets
 * the pull-down of two 0.42 um nfets in series
-xstage1_master_preset stage1_master preset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xstage1_slave_preset stage1_slave preset_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xstage2_master_preset stage2_master preset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xstage2_slave_preset stage2_slave preset_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xstage1_master_clear stage1_master clear_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xstage1_slave_clear stage1_slave clear vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xstage2_master_clear stage2_master clear_late_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xstage2_slave_clear stage2_slave clear vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * gate enables
 * track_enable follows the second stage's master, which moves only while clk is low.
@@ -156,5 +184,10 @@ cw_strobe strobe vss 30f
 cw_track track vss 10f
 cw_track_b track_b vss 10f
 cw_clk_b clk_b vss 2f
+
+* with en high the operating point could take either state of each latch, so a transient starts
+* from the enabled one and converts from the first clk edge, as the chip does once clk has run
+* two cycles. with en low from the start, the clear takes over in the first nanoseconds.
+.ic v(stage1_master)=0 v(stage1_slave_out)=0 v(stage2_master)=0 v(stage2_slave_out)=0
 
 .ends lace_clkgen
