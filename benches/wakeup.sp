@@ -210,14 +210,13 @@ cw_c14n c14n 0 5f
 cw_c15p c15p 0 5f
 cw_c15n c15n 0 5f
 
-.save v(en) v(clk) v(strobe) v(track) i(vpre1) i(vpre2) i(vpre3) i(vpre4) i(vpre5) i(vpre6) i(vpre7) i(vpre8) i(vpre9) i(vpre10) i(vpre11) i(vpre12) i(vpre13) i(vpre14) i(vpre15) i(vpre16) i(vinterp1) i(vinterp2) i(vinterp3) i(vinterp4) i(vinterp5) i(vinterp6) i(vinterp7) i(vinterp8) i(vinterp9) i(vinterp10) i(vinterp11) i(vinterp12) i(vinterp13) i(vinterp14) i(vinterp15)
+.save v(en) i(vpre1) i(vpre2) i(vpre3) i(vpre4) i(vpre5) i(vpre6) i(vpre7) i(vpre8) i(vpre9) i(vpre10) i(vpre11) i(vpre12) i(vpre13) i(vpre14) i(vpre15) i(vpre16) i(vinterp1) i(vinterp2) i(vinterp3) i(vinterp4) i(vinterp5) i(vinterp6) i(vinterp7) i(vinterp8) i(vinterp9) i(vinterp10) i(vinterp11) i(vinterp12) i(vinterp13) i(vinterp14) i(vinterp15)
 * the currents settle over hundreds of ns, so a 2 ns largest step is enough once clk stops.
 * the run ends on the 1 ns grid that linearize reads, at least 2.4 us after en rises.
 .option klu
 .tran 1n 2.8u 0 2n
 .control
 run
-wrdata pulses.txt v(en) v(clk) v(strobe) v(track)
 * charge through each return, read on a 1 ns grid, so the post can average over clk periods
 let charge_pre1 = integ(i(vpre1))
 let charge_pre2 = integ(i(vpre2))

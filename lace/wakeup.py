@@ -1,4 +1,4 @@
-"""Tail currents after en falls and rises, and the clock generator's pulses, from the wake-up bench."""
+"""Tail currents after en falls and rises, from the wake-up bench."""
 
 import argparse
 import sys
@@ -12,7 +12,6 @@ NAMES = [f"preamplifier {k}" for k in range(1, 17)] + [f"interpolating pair {j}"
 SHARE = 0.01
 FINAL_WINDOW = 100e-9
 LEAST_CURRENT = 1e-6
-RUNT_SHARE = 0.9
 
 
 def period_average(time, charge, period):
@@ -92,33 +91,9 @@ def turn_off(time, currents, fall, rise, period):
     return max(moments) - fall
 
 
-def pulses(time, signal, level):
-    """Start, width and level (True for high) of every whole pulse between two crossings of level."""
-    ups = [(moment, True) for moment in traces.crossings(time, signal, level, rising=True)]
-    downs = [(moment, False) for moment in traces.crossings(time, signal, level, rising=False)]
-    edges = sorted(ups + downs)
-    return [(start, end - start, high) for (start, high), (end, _) in zip(edges, edges[1:])]
-
-
-def runts(time, signals, names, fall, level):
-    """Pulses after the fall of en shorter than RUNT_SHARE of the shortest of their level before it."""
-    count = 0
-    for name, signal in zip(names, signals):
-        found = pulses(time, signal, level)
-        for high in (True, False):
-            normal = [width for start, width, kind in found if kind == high and start + width <= fall]
-            if not normal:
-                raise traces.TraceError(f"{name} has no whole {'high' if high else 'low'} pulse before en falls")
-            shortest = min(normal)
-            count += sum(1 for start, width, kind in found
-                         if kind == high and start + width > fall and width < RUNT_SHARE * shortest)
-    return count
-
-
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="wake-up and turn-off of the tails and runt pulses of the clock")
+    parser = argparse.ArgumentParser(description="wake-up and turn-off of the tails")
     parser.add_argument("tails", help="wrdata file on an even grid: en and the charge through each of the 31 returns")
-    parser.add_argument("pulses", help="wrdata file: en, clk, strobe and track")
     parser.add_argument("--period", type=float, default=10e-9, help="clk period in seconds")
     arguments = parser.parse_args(argv)
     try:
@@ -129,16 +104,12 @@ def main(argv=None):
         currents = [current for _, current in averaged]
         delay, slowest = wakeup(moments, currents, rise)
         off = turn_off(moments, currents, fall, rise, arguments.period)
-        pulse_time, (en, clock, strobe, track) = traces.read(arguments.pulses, 4)
-        pulse_fall, _ = en_edges(pulse_time, en)
-        count = runts(pulse_time, [strobe, track], ["strobe", "track"], pulse_fall, float(np.max(clock)) / 2)
     except traces.TraceError as error:
         print(f"wakeup: {error}", file=sys.stderr)
         return 1
     print(f"wakeup_us = {delay * 1e6:.4f}")
     print(f"slowest tail: {NAMES[slowest]}")
     print(f"off_ns = {off * 1e9:.2f}")
-    print(f"runt_pulses = {count}")
     return 0
 
 

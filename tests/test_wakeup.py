@@ -3,7 +3,6 @@ import pytest
 
 from lace import wakeup
 
-PERIOD = 10e-9
 FALL = 100e-9
 RISE = 400e-9
 END = 3e-6
@@ -33,29 +32,6 @@ def write_tails(path, constants, off_constant=10e-9, on=None, rise=RISE):
     return path
 
 
-def write_pulses(path, runts=()):
-    """clk from 5 ns, strobe high while clk is low and track high from 0.9 ns after each clk fall, both
-    held in standby from the first clk rise after FALL to the third after RISE. Each runt is
-    (signal, start, width, level) and is cut into that signal's wave."""
-    time = np.arange(0, 600e-9, 0.02e-9)
-    phase = (time - 5e-9) % PERIOD
-    clock_high = (time >= 5e-9) & (phase < PERIOD / 2)
-    rises = np.arange(5e-9, 600e-9, PERIOD)
-    first, last = rises[rises > FALL][0], rises[rises > RISE][2]
-    cycle = time - phase
-    asleep = (cycle >= first - 1e-12) & (cycle < last - 1e-12)
-    waves = {"clk": VDD * clock_high,
-             "strobe": VDD * (~clock_high & ~asleep),
-             "track": VDD * ((~clock_high & (phase >= PERIOD / 2 + 0.9e-9)) | asleep)}
-    for name, start, width, level in runts:
-        waves[name][(time >= start) & (time < start + width)] = level
-    columns = []
-    for wave in (en_wave(time), waves["clk"], waves["strobe"], waves["track"]):
-        columns += [time, wave]
-    np.savetxt(path, np.column_stack(columns))
-    return path
-
-
 def figures(capsys):
     found = {}
     for line in capsys.readouterr().out.split("\n"):
@@ -65,80 +41,65 @@ def figures(capsys):
     return found
 
 
-@pytest.fixture(scope="module")
-def clean_pulses(tmp_path_factory):
-    return write_pulses(tmp_path_factory.mktemp("pulses") / "pulses.txt")
-
-
-def test_known_settling(tmp_path, capsys, clean_pulses):
+def test_known_settling(tmp_path, capsys):
     # 1% of a 200 ns exponential is 921 ns after en rises, and the period average adds up to 10 ns
     tails = write_tails(tmp_path / "tails.txt", [200e-9] * 31)
-    assert wakeup.main([str(tails), str(clean_pulses)]) == 0
+    assert wakeup.main([str(tails)]) == 0
     found = figures(capsys)
     assert 0.921 <= found["wakeup_us"] <= 0.932
-    assert found["runt_pulses"] == 0
 
 
-def test_off_time(tmp_path, capsys, clean_pulses):
+def test_off_time(tmp_path, capsys):
     # 1% of a 10 ns exponential is 46 ns after en falls, and the period average adds up to 10 ns
     tails = write_tails(tmp_path / "tails.txt", [200e-9] * 31, off_constant=10e-9)
-    assert wakeup.main([str(tails), str(clean_pulses)]) == 0
+    assert wakeup.main([str(tails)]) == 0
     assert 46 <= figures(capsys)["off_ns"] <= 57
 
 
 @pytest.mark.parametrize("slowest", [2, 29])
-def test_slowest_tail_sets_the_figure(tmp_path, capsys, clean_pulses, slowest):
+def test_slowest_tail_sets_the_figure(tmp_path, capsys, slowest):
     constants = [100e-9] * 31
     constants[slowest] = 300e-9
     tails = write_tails(tmp_path / "tails.txt", constants)
-    assert wakeup.main([str(tails), str(clean_pulses)]) == 0
+    assert wakeup.main([str(tails)]) == 0
     output = capsys.readouterr().out
     assert wakeup.NAMES[slowest] in output
     value = float(output.split("wakeup_us = ")[1].split()[0])
     assert 1.372 <= value <= 1.392
 
 
-@pytest.mark.parametrize("runt", [("strobe", 455.2e-9, 1.5e-9, VDD), ("track", 462e-9, 0.8e-9, 0.0),
-                                  ("strobe", 200.2e-9, 0.6e-9, VDD)])
-def test_runt_after_en_falls_is_counted(tmp_path, capsys, runt):
-    tails = write_tails(tmp_path / "tails.txt", [200e-9] * 31)
-    pulses = write_pulses(tmp_path / "pulses.txt", [runt])
-    assert wakeup.main([str(tails), str(pulses)]) == 0
-    assert figures(capsys)["runt_pulses"] >= 1
-
-
-def test_tail_that_never_turns_on_fails(tmp_path, capsys, clean_pulses):
+def test_tail_that_never_turns_on_fails(tmp_path, capsys):
     on = [50e-6] * 16 + [30e-6] * 15
     on[7] = 1e-9
     tails = write_tails(tmp_path / "tails.txt", [200e-9] * 31, on=on)
-    assert wakeup.main([str(tails), str(clean_pulses)]) == 1
+    assert wakeup.main([str(tails)]) == 1
     assert "wakeup_us" not in capsys.readouterr().out
 
 
-def test_unsettled_run_fails(tmp_path, capsys, clean_pulses):
+def test_unsettled_run_fails(tmp_path, capsys):
     tails = write_tails(tmp_path / "tails.txt", [200e-9] * 30 + [2e-6])
-    assert wakeup.main([str(tails), str(clean_pulses)]) == 1
+    assert wakeup.main([str(tails)]) == 1
     assert "wakeup_us" not in capsys.readouterr().out
 
 
-def test_en_that_never_rises_fails(tmp_path, capsys, clean_pulses):
+def test_en_that_never_rises_fails(tmp_path, capsys):
     tails = write_tails(tmp_path / "tails.txt", [200e-9] * 31, rise=5e-6)
-    assert wakeup.main([str(tails), str(clean_pulses)]) == 1
+    assert wakeup.main([str(tails)]) == 1
 
 
-def test_missing_and_garbled_files_fail(tmp_path, capsys, clean_pulses):
-    assert wakeup.main([str(tmp_path / "none.txt"), str(clean_pulses)]) == 1
+def test_missing_and_garbled_files_fail(tmp_path, capsys):
+    assert wakeup.main([str(tmp_path / "none.txt")]) == 1
     (tmp_path / "garbled.txt").write_text("time current\n1 2\n")
-    assert wakeup.main([str(tmp_path / "garbled.txt"), str(clean_pulses)]) == 1
+    assert wakeup.main([str(tmp_path / "garbled.txt")]) == 1
     np.savetxt(tmp_path / "short.txt", np.ones((100, 20)))
-    assert wakeup.main([str(tmp_path / "short.txt"), str(clean_pulses)]) == 1
+    assert wakeup.main([str(tmp_path / "short.txt")]) == 1
     assert capsys.readouterr().out == ""
 
 
-def test_en_rising_before_it_falls_fails(tmp_path, capsys, clean_pulses):
+def test_en_rising_before_it_falls_fails(tmp_path, capsys):
     tails = write_tails(tmp_path / "tails.txt", [200e-9] * 31)
     table = np.loadtxt(tails)
     table[:, 1] = VDD - table[:, 1]
     np.savetxt(tails, table)
-    assert wakeup.main([str(tails), str(clean_pulses)]) == 1
+    assert wakeup.main([str(tails)]) == 1
     assert "wakeup_us" not in capsys.readouterr().out
