@@ -367,3 +367,59 @@ pass gate of the track path against the inverter of the track_b path, so neither
 every crossing, and the drivers were left as they were. The decision bench (both
 temperatures) and the th_step bench meet their rows at every corner, and the decision bench
 at every crossing.
+
+## Preset started phases that clk did not set
+
+The slow preset of the clock generator set both synchroniser stages once en had been high for
+over 100 ns (about 140 ns at ff). Whenever clk was stopped or slower than about 10 to 20 MHz when
+en rose, it acted on its own. With clk stopped low it raised strobe_enable while clk_b was
+high, so a strobe started at once and ended whenever the host restarted clk. With clk stopped
+high it raised track_enable and strobe_enable together in an unsized race. Nothing set a stopped
+clock generator to standby when en fell, so strobe could stay high, or the track-and-hold stay in
+hold, until clk ran again. Its two pfet_01v8 of l 20 lie on the edge of the kit's bins, and
+`backend_clkgen.sp` at ss, made standalone by `lace.spice` and run without `ng_nomodcheck`,
+stopped on "Fatal: Pclm = -0.00102272 is not positive".
+
+The preset was removed. No transient needs it, because clk sets every change of the
+synchroniser while it runs, and a clear now sets both stages to standby once en is low and clk
+has been still at either level for 61 to 81 ns. The enabled operating point with en high, which
+the preset gave, is now the cell's `.ic` of its four latch nodes. The enable bench has no runt
+pulse at tt, ss and ff at -40 and 85 C and reaches standby within 89.9 ns of en falling with clk
+at 100 MHz or stopped (`signoff sim` of the enable bench at each corner on commit 1530963,
+schematic). The same bench at ss, made standalone and run without `ng_nomodcheck`, ran through
+with only a BSIM4 warning (Eta0 negative) for a minimum nfet of the bias.
+
+## Clear timer spread with a MIM capacitor
+
+The first clear timer charged a 17 um square cap_mim_m3_1 through 160 um of res_high_po_0p35.
+A trial deck of the timer alone ran out 46.7 ns after clk stopped at ff and -40 C and 96.6 ns at
+ss and 85 C, because the capacitor follows the resistor's corner, and the fast end is inside a
+50 ns phase of a 10 MHz clk. The gate of a w 12, l 6 pfet in its place grows at the fast corner,
+where the resistor is low. It gave 55.4 to 74.8 ns with 200 um in the same trial, and 215 um was
+kept (61 to 81 ns in the enable bench).
+
+## Operating point hint lost in gmin stepping
+
+The enabled state was first given to the latches as a `.nodeset`. In the enable bench at tt and
+-40 C the direct operating point then failed, ngspice fell back to gmin stepping, which dropped
+the hint, and every run started in standby and lost its first cycle. The same deck without the
+hint converged directly and enabled, so the choice was the solver's. An `.ic` of the same nodes
+holds through gmin stepping, and every run then started enabled, with its first strobe at the
+first clk fall. The `.noise` deck of the model bench does not use `.ic`. Its hold-phase clock
+generator came up in hold at tt, ss and ff at 1.62 V with the old cell and with the new one
+(operating points of `benches/model/noise.sp`, made standalone by `lace.spice`).
+
+## Clear stepped over at a 5 ns largest step
+
+With a largest step of 5 ns the enable bench went from the clear just starting to every latch
+cleared in one accepted step, so the order of its edges was not resolved. With a 1 ns step
+clk_b rises 505 ps after strobe_enable falls at ff and 85 C, against 481 ps with a 0.05 ns step,
+where a 2 ns step still leaves the two unresolved. The bench uses 1 ns.
+
+## Second stage cleared in a race with strobe_enable
+
+With clk stopped high, clearing the second stage's master raises clk_b, and a strobe would start
+if strobe_enable were still high. Two inverters of delay on that clear left clk_b rising 173 ps
+after strobe_enable fell at ff and 85 C (0.05 ns steps, clk stopped high before en falls). The
+clear of that master is now gated by strobe_enable being low, which gives 481 ps at ff and 85 C
+and 1398 ps at ss and -40 C, with the strobe below 0.4 mV throughout.
