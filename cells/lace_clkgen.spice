@@ -123,7 +123,7 @@ xstage2_slave_keep_n1 stage2_slave_keep_down stage2_slave_out vss vss sky130_fd_
 xstill_clk_b_n still_clk_b clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xstill_clk_b_p still_clk_b clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * 215 um of res_high_po_0p35 charges the gate of a w 12, l 6 pfet. that gate grows at the fast
-* corner, where the resistor is low, so each timer runs out 61 to 81 ns after the last clk edge
+* corner, where the resistor is low, so each timer runs out 60 to 81 ns after the last clk edge
 * at tt, ss and ff at -40 and 85 c (enable bench). a mim capacitor would follow the resistor.
 xlow_enable low_supply en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xlow_switch low_feed clk low_supply vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

@@ -10,7 +10,25 @@ q rises about 0.1 ns later than it falls. A set passes through both NAND gates b
 
 ## lace_clkgen
 
-strobe is clk inverted three times: a 2 um input inverter, a 4 um stage and a 16 um stage, scaled at a fanout of about four from the delay table onto 15 comparator strobe gates plus 30 fF of estimated wiring. The track delay is two minimum inverters (0.42 um nfet, 0.84 um pfet) each loaded with a 26 fF cap_mim_m3_1, followed by two squaring inverters. A NAND of the undelayed clk_b and the delayed copy makes hold_early, which rises at once on the rising edge of clk and falls only after the delay. track is taken from hold_early through an always-on pass gate and an 8 um inverter, and track_b through a 4 um inverter and a 16 um inverter. The pass gate stands in for the extra inverter of the track_b path, which holds the skew between the two switch edges to within 25 ps at every corner.
+strobe is clk inverted three times: a clock input of 2.5 um over a 10 um foot, a 5 um stage over a 20 um foot and a 16 um stage, scaled at a fanout of about four from the delay table onto 15 comparator strobe gates plus 30 fF of estimated wiring. The first two are NAND gates with track_enable and strobe_enable, which hold clk_b high and strobe low in standby. The track delay is two minimum inverters (0.42 um nfet, 0.84 um pfet) each loaded with a 26 fF cap_mim_m3_1, followed by two squaring inverters. A NAND of the undelayed clk_b and the delayed copy makes hold_early, which rises at once on the rising edge of clk and falls only after the delay. track is taken from hold_early through an always-on pass gate and an 8 um inverter, and track_b through a 4 um inverter and a 16 um inverter. The pass gate stands in for the extra inverter of the track_b path, which holds the skew between the two switch edges to within 25 ps at every corner.
+
+en reaches the two gates through a synchroniser of two rising-edge flip-flops of clocked-inverter latches on clk. track_enable follows the second stage's master, which moves only while clk is low, when the clock input already holds clk_b high. strobe_enable is high only while the slaves of both stages are high, and they move only while clk is high, when clk_b is low and the strobe gate is closed. After en rises, the first hold starts at the second rising edge of clk and the first strobe at the fall after it. After en falls, the last hold starts at the first rising edge and no strobe follows it. Every change of the gating is therefore set by clk, and no strobe or track pulse is shorter than in use at any phase of en.
+
+A latch keeps its state while clk is still, so a stopped clock would leave the synchroniser wherever it stood. While en is low, two timers run, one as long as clk stays low and one as long as it stays high, each emptied at the other level. Each charges the gate of a w 12, l 6 pfet through 215 um of res_high_po_0p35. The gate capacitance grows at the fast corner, where the resistor is low, so the time from the last clk edge, or from the fall of en if that is later, to the clear stays between 60 and 81 ns at tt, ss and ff at -40 and 85 C (cases 8 and 9 of the enable bench, clk stopped before en falls, rerun with the clear node saved, schematic). The clear then forces both stages to standby, and it clears the second stage's master only once strobe_enable is low, so that clk_b cannot rise while the strobe gate is open. It falls with en at once. Because 60 ns is longer than a phase of a 10 MHz clk, the clear never acts while clk runs at 10 MHz or faster, and it ends only a phase that clk has already held for far longer than in use. With en high the timers are held empty and draw nothing.
+
+With en high each latch has two operating points. The cell sets the enabled one as the initial condition of a transient (`.ic`), so a deck converts from the first clk edge, as the chip does once clk has run two cycles. A deck with en low from the start is cleared within its first nanosecond.
+
+The enable bench (`benches/enable.sp`) holds the clock generator with the bias, the track-and-hold on track and track_b and the strobe gates of fifteen comparators. In one deck it lowers en at four and raises it at four other phases of a 100 MHz clk, stops clk low and high before and after en changes and restarts it 50 ns or 1 us later, and runs en once with a 10 MHz clk. Its figures below are from `signoff sim` of that bench at each corner at -40 and 85 C on commit 1530963 (schematic), with the largest of the two temperatures given.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| strobe or track pulses shorter than 90% of their width in use | 0 | 0 | 0 |
+| en falling to standby, clk at 100 MHz or stopped | 85.4 ns | 89.9 ns | 78.5 ns |
+| en falling to standby, 10 MHz clk | 145.9 ns | 146.5 ns | 145.6 ns |
+| en falling with clk stopped low, to strobe low | 78.5 ns | 82.6 ns | 71.1 ns |
+| en falling with clk stopped high, to track high | 79.1 ns | 84.0 ns | 71.6 ns |
+
+The longest time to standby comes from a clk that stops high at the rising edge that takes in the fall of en, 0.7 of a period after it, because that edge starts a hold that only the clear can end. With a running clk the synchroniser takes 1.5 periods and the track delay, 146 ns at 10 MHz. At -40 C every figure of the table but the 10 MHz one lies between 61 and 73 ns. `backend_clkgen.sp` at tt gives the same strobe and track delays with the clear as with the former preset (0.183 ns and 0.887 ns) and 499 uW against 513 uW (`python3 -m lace.spice` on commit 1530963, schematic).
 
 ## lace_th
 
@@ -74,4 +92,4 @@ The track-and-hold misses three of its budgets with the preamplifiers as its loa
 
 ## Design failures
 
-The track delay and the skew between track and track_b each failed in the first cut. Both are described, with cause and fix, in the design failure notes.
+The track delay and the skew between track and track_b each failed in the first cut, and the clock generator's preset and its clear later. Each is described, with cause and fix, in the design failure notes.

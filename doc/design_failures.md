@@ -382,7 +382,7 @@ stopped on "Fatal: Pclm = -0.00102272 is not positive".
 
 The preset was removed. No transient needs it, because clk sets every change of the
 synchroniser while it runs, and a clear now sets both stages to standby once en is low and clk
-has been still at either level for 61 to 81 ns. The enabled operating point with en high, which
+has been still at either level for 60 to 81 ns. The enabled operating point with en high, which
 the preset gave, is now the cell's `.ic` of its four latch nodes. The enable bench has no runt
 pulse at tt, ss and ff at -40 and 85 C and reaches standby within 89.9 ns of en falling with clk
 at 100 MHz or stopped (`signoff sim` of the enable bench at each corner on commit 1530963,
@@ -396,7 +396,7 @@ A trial deck of the timer alone ran out 46.7 ns after clk stopped at ff and -40 
 ss and 85 C, because the capacitor follows the resistor's corner, and the fast end is inside a
 50 ns phase of a 10 MHz clk. The gate of a w 12, l 6 pfet in its place grows at the fast corner,
 where the resistor is low. It gave 55.4 to 74.8 ns with 200 um in the same trial, and 215 um was
-kept (61 to 81 ns in the enable bench).
+kept (60 to 81 ns in the enable bench).
 
 ## Operating point hint lost in gmin stepping
 
