@@ -63,10 +63,10 @@ cw_vbn vbn 0 40f
 .param again={restart + stop_high * period / 2}
 .param again_pulses={2 + 3 * en_rises}
 .param first={5n + 3.0625 * period}
-.param spacing={7.25 * period}
+.param spacing={6.25 * period}
 .param en_fall={phases > 0.5 ? 1 : (stopping > 0.5 ? (en_rises > 0.5 ? 5n + 1.3 * period : change) : 5n + 2.05 * period)}
 .param en_rise={phases > 0.5 ? 2 : (stopping > 0.5 && en_rises < 0.5 ? 1.5 : (stopping > 0.5 ? change : en_fall + 2.5 * period))}
-.param run_end={phases > 0.5 ? first + 3 * spacing + 7.5 * period : (stopping > 0.5 ? again + (again_pulses + 0.5) * period : en_rise + 3 * period)}
+.param run_end={phases > 0.5 ? first + 3 * spacing + 6.5 * period : (stopping > 0.5 ? again + (again_pulses + 0.5) * period : en_rise + 3 * period)}
 .csparam run_end={run_end}
 
 * clk through 50 ohm with 100 ps edges, from three sources in series: the pulses before the stop, clk
@@ -95,7 +95,7 @@ alterparam kind=0
 reset
 tran 0.1n $&run_end 0 1n
 wrdata edges.txt v(en) v(clk) v(strobe) v(track) v(track_b)
-foreach case 0 8 1 9 2 3 11 4 13 14 7
+foreach case 0 8 1 9 2 3 11 4 13 6 7
   alterparam kind=1
   alterparam case=$case
   reset
