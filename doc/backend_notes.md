@@ -18,17 +18,17 @@ A latch keeps its state while clk is still, so a stopped clock would leave the s
 
 With en high each latch has two operating points. The cell sets the enabled one as the initial condition of a transient (`.ic`), so a deck converts from the first clk edge, as the chip does once clk has run two cycles. A deck with en low from the start is cleared within its first nanosecond.
 
-The enable bench (`benches/enable.sp`) holds the clock generator with the bias, the track-and-hold on track and track_b and the strobe gates of fifteen comparators. In one deck it lowers en at four and raises it at four other phases of a 100 MHz clk, stops clk low and high before and after en changes and restarts it 50 ns or 1 us later, and runs en once with a 10 MHz clk. Its figures below are from `signoff sim` of that bench at each corner at -40 and 85 C on commit 1530963 (schematic), with the largest of the two temperatures given.
+The enable bench (`benches/enable.sp`) holds the clock generator with the bias, the track-and-hold on track and track_b and the strobe gates of fifteen comparators. In one deck it lowers en at four and raises it at four other phases of a 100 MHz clk, stops clk low and high before and after en changes and restarts it 50 ns or 1 us later, and runs en once with a 10 MHz clk. Its figures below are from `signoff sim` of that bench at each corner at -40 and 85 C on commit 9d846e3 (schematic), with the larger of the two temperatures given.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | strobe or track pulses shorter than 90% of their width in use | 0 | 0 | 0 |
-| en falling to standby, clk at 100 MHz or stopped | 85.4 ns | 89.9 ns | 78.5 ns |
+| en falling to standby, clk at 100 MHz or stopped | 86.0 ns | 90.5 ns | 78.5 ns |
 | en falling to standby, 10 MHz clk | 145.9 ns | 146.5 ns | 145.6 ns |
-| en falling with clk stopped low, to strobe low | 78.5 ns | 82.6 ns | 71.1 ns |
-| en falling with clk stopped high, to track high | 79.1 ns | 84.0 ns | 71.6 ns |
+| en falling with clk stopped low, to strobe low | 78.3 ns | 82.6 ns | 71.3 ns |
+| en falling with clk stopped high, to track high | 78.4 ns | 84.2 ns | 71.5 ns |
 
-The longest time to standby comes from a clk that stops high at the rising edge that takes in the fall of en, 0.7 of a period after it, because that edge starts a hold that only the clear can end. With a running clk the synchroniser takes 1.5 periods and the track delay, 146 ns at 10 MHz. At -40 C every figure of the table but the 10 MHz one lies between 61 and 73 ns. `backend_clkgen.sp` at tt gives the same strobe and track delays with the clear as with the former preset (0.183 ns and 0.887 ns) and 499 uW against 513 uW (`python3 -m lace.spice` on commit 1530963, schematic).
+The longest time to standby comes from a clk that stops high at the rising edge that takes in the fall of en, 0.7 of a period after it, because that edge starts a hold that only the clear can end. With a running clk the synchroniser takes 1.5 periods and the track delay, 146 ns at 10 MHz. At -40 C every figure of the table but the 10 MHz one lies between 61 and 73 ns. The stopped-clock figures move by up to 0.6 ns between versions of the deck that change only its other runs, because the largest step of 1 ns sets how finely the timers' slow ramps are followed. `backend_clkgen.sp` at tt gives the same strobe and track delays with the clear as with the former preset (0.183 ns and 0.887 ns) and 499 uW against 513 uW (`python3 -m lace.spice` on commit 1530963, schematic).
 
 ## lace_th
 

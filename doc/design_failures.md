@@ -384,8 +384,8 @@ The preset was removed. No transient needs it, because clk sets every change of 
 synchroniser while it runs, and a clear now sets both stages to standby once en is low and clk
 has been still at either level for 60 to 81 ns. The enabled operating point with en high, which
 the preset gave, is now the cell's `.ic` of its four latch nodes. The enable bench has no runt
-pulse at tt, ss and ff at -40 and 85 C and reaches standby within 89.9 ns of en falling with clk
-at 100 MHz or stopped (`signoff sim` of the enable bench at each corner on commit 1530963,
+pulse at tt, ss and ff at -40 and 85 C and reaches standby within 90.5 ns of en falling with clk
+at 100 MHz or stopped (`signoff sim` of the enable bench at each corner on commit 9d846e3,
 schematic). The same bench at ss, made standalone and run without `ng_nomodcheck`, ran through
 with only a BSIM4 warning (Eta0 negative) for a minimum nfet of the bias.
 
