@@ -2,13 +2,15 @@ lace wake-up of every preamplifier and interpolating tail after en rises
 .param period=10n
 .include include/sources.inc
 
-* en falls and rises again 300 ns later, each time a fraction phase of a period after a clk rise
+* en falls, and rises again 300 ns later a fraction phase of a period after a clk rise
 .param phase=0
 .param en_fall={35.05n+phase*period} en_rise={en_fall+300n}
 
-* clk stops low after 45 cycles, at least ten after en rises, when the clock generator runs again.
-* the tails never see clk, and the settling that follows then takes large steps.
-.param clk_pulses=45
+* the tails never see clk, so it runs only from 30 ns before en rises until four cycles after,
+* with its edges where a clk from 5 ns would have them. the settling that follows then takes
+* large steps, and en falls with clk stopped low, where the clock generator's clear takes it to
+* standby.
+.param clk_start=305n clk_pulses=8
 
 * inputs and references at the common mode
 .param refp_volts=1.2 refn_volts=1.2
@@ -211,10 +213,10 @@ cw_c15p c15p 0 5f
 cw_c15n c15n 0 5f
 
 .save v(en) i(vpre1) i(vpre2) i(vpre3) i(vpre4) i(vpre5) i(vpre6) i(vpre7) i(vpre8) i(vpre9) i(vpre10) i(vpre11) i(vpre12) i(vpre13) i(vpre14) i(vpre15) i(vpre16) i(vinterp1) i(vinterp2) i(vinterp3) i(vinterp4) i(vinterp5) i(vinterp6) i(vinterp7) i(vinterp8) i(vinterp9) i(vinterp10) i(vinterp11) i(vinterp12) i(vinterp13) i(vinterp14) i(vinterp15)
-* the currents settle over hundreds of ns, so a 2 ns largest step is enough once clk stops.
+* the currents settle over hundreds of ns, so a 5 ns largest step is enough once clk stops.
 * the run ends on the 1 ns grid that linearize reads, at least 2.4 us after en rises.
 .option klu
-.tran 1n 2.8u 0 2n
+.tran 1n 2.8u 0 5n
 .control
 run
 * charge through each return, read on a 1 ns grid, so the post can average over clk periods

@@ -12,9 +12,10 @@ rbench vdd ibias 1meg
 
 .include enable.inc
 
-* clock through 50 ohm, first rising edge at 5 ns, a count of zero runs it throughout
-.param clk_pulses=0
-vclk clk_source 0 pulse(0 {vdd} 5n 100p 100p {period/2-100p} {period} {clk_pulses})
+* clock through 50 ohm, first rising edge at 5 ns unless a bench moves it, a count of zero runs it
+* throughout
+.param clk_start=5n clk_pulses=0
+vclk clk_source 0 pulse(0 {vdd} {clk_start} 100p 100p {period/2-100p} {period} {clk_pulses})
 rclk clk_source clk 50
 
 * inputs through 100 ohm per side
