@@ -183,24 +183,24 @@ def merge_parallel(devices):
     return merged, len(devices) - len(merged)
 
 
-def lump_small(capacitors, ground, limit=SMALL_FARADS):
-    """Capacitors under the limit are moved to ground at both ends, so each net keeps its load, and
-    capacitors between one pair of nets are added into one."""
-    totals = {}
-    moved = 0
+def lump_small(capacitors, ground, ports, limit=SMALL_FARADS):
+    """Capacitors between one pair of nets are added into one, and only then held against the limit. A
+    pair of internal nets under it is moved to ground at both ends, so each net keeps its load. A pair
+    that touches a port stays in place, because every copy of the cell adds its own to the same outside
+    net, and a small piece can add up to a coupling that matters."""
+    pieces = defaultdict(float)
     for capacitor in capacitors:
-        if capacitor.first == capacitor.second:
-            continue
-        if capacitor.farads < limit:
+        if capacitor.first != capacitor.second:
+            pieces[tuple(sorted((capacitor.first, capacitor.second)))] += capacitor.farads
+    totals = defaultdict(float)
+    moved = 0
+    for (first, second), farads in pieces.items():
+        if farads < limit and first not in ports and second not in ports:
             moved += 1
-            pairs = [(capacitor.first, ground), (capacitor.second, ground)]
+            totals[tuple(sorted((first, ground)))] += farads
+            totals[tuple(sorted((second, ground)))] += farads
         else:
-            pairs = [(capacitor.first, capacitor.second)]
-        for first, second in pairs:
-            if first == second:
-                continue
-            key = tuple(sorted((first, second)))
-            totals[key] = totals.get(key, 0.0) + capacitor.farads
+            totals[(first, second)] += farads
     lumped = [Capacitor(f"Cw{index}", first, second, farads) for index, ((first, second), farads) in enumerate(sorted(totals.items()))]
     return lumped, moved
 
@@ -212,7 +212,7 @@ def reduce(text, ground, limit=SMALL_FARADS):
     before = {"devices": len(cell.devices), "capacitors": len(cell.capacitors), "farads": cell.farads()}
     devices, shorted = drop_shorted(cell.devices)
     devices, joined = merge_parallel(devices)
-    capacitors, moved = lump_small(cell.capacitors, ground, limit)
+    capacitors, moved = lump_small(cell.capacitors, ground, set(cell.ports), limit)
     reduced = Cell(cell.header, cell.ports, devices, capacitors, cell.comments)
     summary = before | {"shorted": shorted, "joined": joined, "moved": moved, "kept_devices": len(devices),
                         "kept_capacitors": len(capacitors), "kept_farads": reduced.farads()}
@@ -220,12 +220,13 @@ def reduce(text, ground, limit=SMALL_FARADS):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="drop shorted dummies, join parallel parts and lump small capacitors "
-                                                 "in an extracted subcircuit")
+    parser = argparse.ArgumentParser(description="drop shorted dummies, join parallel parts and lump small "
+                                                 "capacitors between internal nets in an extracted subcircuit")
     parser.add_argument("extracted", help="Magic's netlist of one cell")
     parser.add_argument("reduced", help="the netlist to write")
     parser.add_argument("--ground", default="vss", help="net that takes the small capacitors")
-    parser.add_argument("--limit", type=float, default=SMALL_FARADS, help="smallest capacitor kept in place, in farads")
+    parser.add_argument("--limit", type=float, default=SMALL_FARADS,
+                        help="smallest total between two internal nets kept in place, in farads")
     arguments = parser.parse_args(argv)
     source = Path(arguments.extracted)
     try:
@@ -241,8 +242,8 @@ def main(argv=None):
     Path(arguments.reduced).write_text(reduced.text(note))
     print(f"devices: {summary['devices']} -> {summary['kept_devices']} ({summary['shorted']} shorted dropped, "
           f"{summary['joined']} parts joined)")
-    print(f"capacitors: {summary['capacitors']} -> {summary['kept_capacitors']} ({summary['moved']} under "
-          f"{arguments.limit * 1e15:g} fF moved to {arguments.ground}), "
+    print(f"capacitors: {summary['capacitors']} -> {summary['kept_capacitors']} ({summary['moved']} pairs of internal "
+          f"nets under {arguments.limit * 1e15:g} fF moved to {arguments.ground}), "
           f"{summary['farads'] * 1e15:.2f} fF -> {summary['kept_farads'] * 1e15:.2f} fF")
     return 0
 

@@ -17,6 +17,11 @@ def devices(reduced):
     return {device.name: device for device in reduced.devices}
 
 
+# in fF, because pytest.approx would pass any value in farads within its absolute tolerance of 1e-12
+def femtofarads(farads):
+    return farads * 1e15
+
+
 def load(reduced, net):
     return sum(capacitor.farads for capacitor in reduced.capacitors if net in (capacitor.first, capacitor.second))
 
@@ -56,12 +61,46 @@ def test_small_capacitors_move_to_ground_and_keep_each_load(cell):
     reduced, summary = cell
     pairs = {(capacitor.first, capacitor.second): capacitor.farads for capacitor in reduced.capacitors}
     assert summary["moved"] == 3
-    assert pairs[("a", "b")] == pytest.approx(4e-16)
+    assert femtofarads(pairs[("a", "b")]) == pytest.approx(0.4)
     assert ("a", "out") not in pairs and ("b", "out") not in pairs
-    assert pairs[("a", "vss")] == pytest.approx(1.05e-15)
-    assert pairs[("out", "vss")] == pytest.approx(2.08e-15)
+    assert femtofarads(pairs[("a", "vss")]) == pytest.approx(1.05)
+    assert femtofarads(pairs[("out", "vss")]) == pytest.approx(2.08)
     for net in ("a", "b", "out", "g"):
-        assert load(reduced, net) == pytest.approx(load(original, net))
+        assert femtofarads(load(reduced, net)) == pytest.approx(femtofarads(load(original, net)))
+
+
+@pytest.fixture
+def pairs():
+    text = (CASES / "reduce_pairs.spice").read_text()
+    reduced, summary = reduce.reduce(text, "vss")
+    found = {(capacitor.first, capacitor.second): capacitor.farads for capacitor in reduced.capacitors}
+    return reduce.Cell.parse(text), reduced, summary, found
+
+
+def test_small_pieces_on_one_pair_are_summed_before_the_limit(pairs):
+    _, reduced, summary, found = pairs
+    assert femtofarads(found[("mid", "out")]) == pytest.approx(0.11)
+    assert ("out", "tail") not in found
+    assert femtofarads(found[("tail", "vss")]) == pytest.approx(0.07)
+    assert femtofarads(found[("out", "vss")]) == pytest.approx(0.07)
+    assert summary["moved"] == 1
+
+
+def test_pairs_on_a_port_stay_in_place(pairs):
+    _, _, _, found = pairs
+    assert femtofarads(found[("inp", "mid")]) == pytest.approx(0.04)
+    assert femtofarads(found[("out", "strobe")]) == pytest.approx(0.02)
+    assert femtofarads(found[("inp", "strobe")]) == pytest.approx(0.01)
+    assert femtofarads(found[("out", "vdd")]) == pytest.approx(0.03)
+    assert femtofarads(found[("mid", "vss")]) == pytest.approx(0.5)
+    assert len(found) == 8
+
+
+def test_pairs_keep_every_load(pairs):
+    original, reduced, _, _ = pairs
+    for net in ("inp", "strobe", "vdd", "mid", "out", "tail"):
+        assert femtofarads(load(reduced, net)) == pytest.approx(femtofarads(load(original, net)))
+    assert femtofarads(reduced.farads()) == pytest.approx(femtofarads(original.farads()) + 0.07)
 
 
 def test_written_netlist_reads_back(tmp_path, capsys):
@@ -70,7 +109,7 @@ def test_written_netlist_reads_back(tmp_path, capsys):
     text = target.read_text()
     assert text.startswith("* cell, extracted by Magic, reduced by lace.reduce")
     again = reduce.Cell.parse(text)
-    assert again.ports == ["a", "b", "g", "out", "vdd", "vss"]
+    assert again.ports == ["vdd", "vss"]
     assert len(again.devices) == 6
     assert "11 -> 6" in capsys.readouterr().out
 

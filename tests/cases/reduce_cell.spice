@@ -1,5 +1,5 @@
 * cell, extracted by Magic
-.subckt cell a b g out vdd vss
+.subckt cell vdd vss
 X0 out g a vss sky130_fd_pr__nfet_01v8_lvt ad=1 pd=6 as=2 ps=7 w=6 l=0.5
 X1 a g out vss sky130_fd_pr__nfet_01v8_lvt ad=3 pd=8 as=7 ps=9 w=6 l=0.5
 X2 out g a vss sky130_fd_pr__nfet_01v8_lvt ad=0.5 pd=3 as=0.5 ps=3 w=3 l=0.5
@@ -17,6 +17,6 @@ Cw1 a vss 1e-15
 Cw2 a out 5e-17
 Cw3 b out 3e-17
 Cw4 out vss 2f
-Cw5 g vdd 8e-17
+Cw5 g b 8e-17
 Cw6 b a 1.5e-16
 .ends cell
