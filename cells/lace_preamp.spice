@@ -36,11 +36,16 @@ xr2f load_n5 outn vss sky130_fd_pr__res_high_po_1p41 l=11.82
 * at full imbalance both tails pull one output down to the common source of the pair on the high
 * hold node, and those input devices in triode tie the held value to an output that settles through
 * 18 kohm. each clamp is a follower from vdd onto one output, with its gate on the tap two segments
-* above the other output, which rises to vdd once that side carries no current. a fully
-* imbalanced preamplifier then keeps its input devices over vdsat, by 70 mv at ss and just at ss, 85 c.
-* near a crossing the tap is a third of the load drop above the output: under 3 na half an lsb away.
-* with the gate on the other output itself the clamp followed its slow settling into the held sample.
-* drawn as halves of w 2.5 in a quad with dummies, hence nf=2
-xclamp_p vdd load_p4 outn vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 nf=2 ad=1.45 as=1.45 pd=11.16 ps=11.16
-xclamp_n vdd load_n4 outp vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 nf=2 ad=1.45 as=1.45 pd=11.16 ps=11.16
+* above the other output, which rises to vdd once that side carries no current.
+* w 10 keeps the input devices of a fully imbalanced preamplifier 38 mv over vdsat at ff, 1.62 v,
+* 85 c with res high, 43 mv at ss, 85 c and 96 mv at ss, where w 5 left 0 and 4 mv at the hot ends.
+* at those two, preamplifiers one to five lsb past their crossing still sit up to 40 mv under vdsat,
+* because their own load takes the output that low while the clamp must still be off.
+* the wider clamp conducts more near a crossing: 5 na half an lsb away at ff, 1.62 v, 85 c with
+* res high, 2 na or less at the other corners (frontend_chain).
+* with its gate on the other output, or on the tap one segment above it, the clamp followed that
+* output's slow settling into the held sample.
+* drawn as halves of w 5 in a quad with dummies, hence nf=2
+xclamp_p vdd load_p4 outn vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+xclamp_n vdd load_n4 outp vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
 .ends lace_preamp

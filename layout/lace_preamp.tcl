@@ -53,14 +53,16 @@ foreach i {0 9} {
     mcon [input_gate $i] [expr {$ring_high - 0.085}]
 }
 
-# output clamp beside the input row: dummy, xclamp_p xclamp_n xclamp_n xclamp_p, dummy, halves of w 2.5
+# output clamp beside the input row: dummy, xclamp_p xclamp_n xclamp_n xclamp_p, dummy, halves of w 5
 # its ring shares the right side of the input ring, and the output tracks run on underneath it
 set clamp_x 29.76
 set clamp_pitch 1.45
-set clamp_ring_high [expr {$row_y + 3.57}]
+set clamp_half 5
+set clamp_ring_high [expr {$row_y + $clamp_half + 1.07}]
+set clamp_gate_low [expr {$row_y + $clamp_half + 0.405}]
 for {set i 0} {$i < 6} {incr i} {
     place [expr {$clamp_x + $clamp_pitch * $i}] $row_y
-    magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt xclamp$i w 2.5 l 0.5 nf 1 guard 0 topc 1 botc 0
+    magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt xclamp$i w $clamp_half l 0.5 nf 1 guard 0 topc 1 botc 0
 }
 proc clamp_left {i} {expr {$::clamp_x + $::clamp_pitch * $i + 0.145}}
 proc clamp_right {i} {expr {$::clamp_x + $::clamp_pitch * $i + 0.935}}
@@ -83,7 +85,7 @@ foreach i {1 2 3 4} source_y [list $outn_y $outp_y $outp_y $outn_y] gate_y [list
     via1 [clamp_left $i] $source_y
     vwire metal1 [clamp_right $i] [expr {$clamp_vdd_y - 0.15}] $row_low
     via1 [clamp_right $i] $clamp_vdd_y
-    vwire metal1 [clamp_gate $i] [expr {$row_y + 2.905}] [expr {$gate_y + 0.15}]
+    vwire metal1 [clamp_gate $i] $clamp_gate_low [expr {$gate_y + 0.15}]
     via1 [clamp_gate $i] $gate_y
 }
 
@@ -93,7 +95,7 @@ foreach i {0 5} {
         vwire metal1 $x [expr {$ring_low + 0.085}] $row_low
         mcon $x [expr {$ring_low + 0.085}]
     }
-    vwire metal1 [clamp_gate $i] [expr {$row_y + 2.905}] [expr {$clamp_ring_high - 0.085}]
+    vwire metal1 [clamp_gate $i] $clamp_gate_low [expr {$clamp_ring_high - 0.085}]
     mcon [clamp_gate $i] [expr {$clamp_ring_high - 0.085}]
 }
 

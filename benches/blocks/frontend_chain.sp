@@ -188,24 +188,35 @@ end
 echo "input_vds_min_mv = $input_vds"
 
 * input devices on the high hold node at full scale, both signs
+* input_sat_full_mv takes only the preamplifiers whose other side carries under 1 % of the two tails
 set input_sat = 1000
+set input_sat_full = 1000
 foreach level -0.5 0.5
   alter vd dc = $level
   op
   foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
     if $level > 0
       let sat = 1e3 * (v(pre_n{$k}) - v(xpre{$k}.tail1) - @m.xpre{$k}.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+      let other = @m.xpre{$k}.xm2.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xpre{$k}.xm3.msky130_fd_pr__nfet_01v8_lvt[id]
     else
       let sat = 1e3 * (v(pre_p{$k}) - v(xpre{$k}.tail2) - @m.xpre{$k}.xm3.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+      let other = @m.xpre{$k}.xm1.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xpre{$k}.xm4.msky130_fd_pr__nfet_01v8_lvt[id]
     end
+    let tails = @m.xpre{$k}.xm5.msky130_fd_pr__nfet_01v8[id] + @m.xpre{$k}.xm6.msky130_fd_pr__nfet_01v8[id]
     if sat < $input_sat
       set input_sat = "$&sat"
+    end
+    if other < 0.01 * tails
+      if sat < $input_sat_full
+        set input_sat_full = "$&sat"
+      end
     end
   end
   let full_scale_mv = 1e3 * (v(pre_p8) - v(pre_n8))
   print full_scale_mv
 end
 echo "input_sat_min_mv = $input_sat"
+echo "input_sat_full_mv = $input_sat_full"
 
 * preamplifier 8 across two lsb either side of its crossing at -31.25 mV
 * linear_mv is the nearest input from the crossing at which the slope falls to 90 % of the gain
