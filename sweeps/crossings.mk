@@ -25,11 +25,18 @@ DECISION_slow_hot_high := signoff/lace.toml --corner ss --at vdd=1.98 --at temp=
 DECISION_slow_passives_low := sweeps/crossings.toml --corner ss_res_low --at vdd=1.62 --at temp=-40
 DECISION_fast_passives_high := sweeps/crossings.toml --corner ff_res_high --at vdd=1.98 --at temp=85
 
+# step bench settings, the same as the decision bench's, and ss at 1.62 V and 85 C, where the
+# preamplifiers' headroom at full scale is least
+TH_STEP_NAMES := slow_hot_low $(CROSSING_NAMES)
+TH_STEP_slow_hot_low := signoff/lace.toml --corner ss --at vdd=1.62 --at temp=85
+$(foreach name,$(CROSSING_NAMES),$(eval TH_STEP_$(name) := $(DECISION_$(name))))
+
 CROSSING_BLOCK_RUNS := $(foreach deck,$(CROSSING_DECKS),$(CROSSING_NAMES:%=$(CROSSINGS_OUT)/$(deck).%.log))
 CROSSING_DECISION_RUNS := $(CROSSING_NAMES:%=$(CROSSINGS_OUT)/decision.%.log)
+CROSSING_TH_STEP_RUNS := $(TH_STEP_NAMES:%=$(CROSSINGS_OUT)/th_step.%.log)
 
 .PHONY: crossings
-crossings: $(CROSSING_BLOCK_RUNS) $(CROSSING_DECISION_RUNS)
+crossings: $(CROSSING_BLOCK_RUNS) $(CROSSING_DECISION_RUNS) $(CROSSING_TH_STEP_RUNS)
 	@echo "crossings: logs in $(CROSSINGS_OUT)"
 
 # each log is written under another name first, so a failed run leaves no log and runs again
@@ -47,4 +54,10 @@ $(CROSSINGS_OUT)/decision.%.log: benches/decision.sp $(wildcard benches/include/
 		build/gds/lace_slice.gds build/reduced/lace_slice.spice signoff/lace.toml sweeps/crossings.toml sweeps/crossings.mk | $(CROSSING_BLOCK_RUNS)
 	@mkdir -p $(@D)
 	$(SIGNOFF) sim $(DECISION_$*) decision --out $(CROSSINGS_OUT)/decision.$* > $@.part 2>&1 || { cat $@.part; exit 1; }
+	mv $@.part $@
+
+$(CROSSINGS_OUT)/th_step.%.log: benches/th_step.sp $(wildcard benches/include/*.inc) $(wildcard cells/*.spice) \
+		build/gds/lace_slice.gds build/reduced/lace_slice.spice signoff/lace.toml sweeps/crossings.toml sweeps/crossings.mk
+	@mkdir -p $(@D)
+	$(SIGNOFF) sim $(TH_STEP_$*) th_step --out $(CROSSINGS_OUT)/th_step.$* > $@.part 2>&1 || { cat $@.part; exit 1; }
 	mv $@.part $@
