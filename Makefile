@@ -7,6 +7,7 @@ include rtl/encoder.mk
 include sweeps/crossings.mk
 include flow/flow.mk
 include sweeps/curves.mk
+include sweeps/reduce.mk
 
 .PHONY: all setup build layout pictures tables cases test ramp signoff sim-% clean
 
