@@ -8,6 +8,7 @@ REDUCE_NETLISTS := magic reduced
 REDUCE_NETLIST_magic := build/extracted/lace_slice.spice
 REDUCE_NETLIST_reduced := build/reduced/lace_slice.spice
 REDUCE_AT_decision := --at temp=-40
+REDUCE_AT_th_step := --at temp=-40
 REDUCE_FIGURES := step_mv|time_ns|peak_mv|threshold8_mv|crossing8_mv
 REDUCE_RUNS := $(foreach netlist,$(REDUCE_NETLISTS),$(REDUCE_BENCHES:%=$(REDUCE_OUT)/$(netlist).%.log))
 
@@ -25,7 +26,7 @@ reduce-compare: $(REDUCE_RUNS)
 $(REDUCE_OUT)/%.log: build/reduced/lace_slice.spice benches/$$(subst .,,$$(suffix $$*)).sp $(wildcard benches/include/*.inc) \
 		$(wildcard cells/*.spice) signoff/lace.toml sweeps/reduce.toml sweeps/reduce.mk
 	@mkdir -p $(@D)
-	/usr/bin/time -f "%U" -o $@.cpu $(SIGNOFF) sim sweeps/reduce.toml $(subst .,,$(suffix $*)) --corner ss \
+	/usr/bin/time -f "%U" -o $@.cpu $(SIGNOFF) sim -j 1 sweeps/reduce.toml $(subst .,,$(suffix $*)) --corner ss \
 		$(REDUCE_AT_$(subst .,,$(suffix $*))) -D slice_netlist=$(REDUCE_NETLIST_$(basename $*)) \
 		--out $(REDUCE_OUT)/$* > $@.run 2>&1 || { cat $@.run; exit 1; }
 	{ cat $(REDUCE_OUT)/$*/spec/*/*/run.log; cat $(REDUCE_OUT)/$*/spec/*/*/post.log 2>/dev/null; } \
