@@ -28,7 +28,7 @@ while k <= 19
   let q_at = (15.05 + 10 * k) * 1e-9
   meas tran pair_k find pair at=$&pair_at
   meas tran q_k find v(t7) at=$&q_at
-  let high = q_k > half
+  let high = q_k gt half
   if k = 2
     let start_high = high
   else
