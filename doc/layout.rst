@@ -100,7 +100,7 @@ Matching and dummies
      - one row of halves of w = 6 um: dummy, xm1 xm2 xm2 xm1, xm3 xm4 xm4 xm3, dummy, every
        half with its source on the same side
    * - Preamplifier output clamp
-     - one row of halves of w = 2.5 um beside the input row, sharing the right side of its
+     - one row of halves of w = 5 um beside the input row, sharing the right side of its
        ring: dummy, xclamp_p xclamp_n xclamp_n xclamp_p, dummy, sources on the left
    * - Preamplifier tails
      - one row of halves of w = 8.75 um: dummy, xm5 xm6 xm6 xm5, dummy
@@ -125,7 +125,8 @@ Each gate goes to the tap two segments above the other output: load_p4 is the lo
 strips 3 and 7 and rises on metal 2 over strip 7, and load_n4 is the lower bridge of strips 4
 and 5 and crosses the loads on metal 1 at 9 um to a metal 2 riser at x = 38.3 um. Both cross
 the output tracks on metal 1, and the two gate tracks run above the clamp at 28.2 um and
-28.9 um, clear of the hold buses on metal 3.
+28.9 um, clear of the hold buses on metal 3. The clamp halves are as tall as the ring allows
+under those tracks, so the row lies under the hold buses as the input row does.
 
 Every dummy has all its terminals on vss, so LVS drops it. Splitting a transistor moves it
 to the model bin of its finger width, so the schematics carry the drawn finger count
@@ -148,20 +149,20 @@ included.
      - Slice (fF)
      - Core (fF)
    * - all wiring
-     - 282.4
-     - 1244.5
+     - 285.5
+     - 1259.7
    * - inp, inn (hold_p, hold_n)
-     - 9.8, 9.9
-     - 48.6, 49.0
+     - 9.9, 10.0
+     - 49.2, 49.8
    * - refp, refn
      - 4.0, 4.1
      - 4.0, 4.1 a slice
    * - preamplifier outp
-     - 19.4
-     - 19.4 a slice
+     - 20.7
+     - 20.7 a slice
    * - own and next (preamplifier outn)
-     - 17.3 and 5.2
-     - 22.5 between two slices
+     - 18.6 and 5.2
+     - 23.8 between two slices
    * - load taps load_p4, load_n4
      - 10.9, 9.1
      - 10.9, 9.1 a slice
@@ -180,8 +181,9 @@ included.
 
 The preamplifier's two outputs differ by about 3 fF, because outn runs to the neighbouring
 slice. That difference only shifts the settling of the preamplifier outputs by a few
-percent and does not enter the held threshold. The output clamp and its tracks added about
-3.6 fF to each output and 0.4 fF to each hold bus of a slice.
+percent and does not enter the held threshold. The output clamp and its tracks add about
+4.9 fF to each output and 0.5 fF to each hold bus of a slice, of which the widening of the
+clamp halves from 2.5 to 5 um added 1.3 fF and 0.1 fF.
 
 Checks
 ------
