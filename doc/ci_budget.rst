@@ -62,7 +62,8 @@ Reduced slice
 ``slice_netlist`` set empty, which gives Magic's own netlist) and writes
 ``build/reduced/lace_slice.spice`` with ``python3 -m lace.reduce``. The slice's entry in
 ``signoff/lace.toml`` points at that file, and signoff checks that it matches the schematic and
-holds at least half of Magic's capacitance. The reduction works on the netlist's topology alone.
+holds at least half of Magic's capacitance. The reduction works on the netlist's topology alone,
+so every drawn cell can go through it.
 
 .. list-table::
    :header-rows: 1
@@ -76,57 +77,69 @@ holds at least half of Magic's capacitance. The reduction works on the netlist's
      - Transistors on the same four nets (drain and source in either order) with the same
        model, length, finger width and other parameters become one device with ``nf`` equal to
        the number of fingers. Width, areas and perimeters are added, oriented as the first part.
-   * - small capacitors
-     - A capacitor under 0.1 fF is moved to ``vss`` at both of its ends, so every net keeps its
-       total capacitance. Capacitors between one pair of nets are added into one.
+   * - capacitors
+     - Capacitors between one pair of nets are added into one before any is judged. A pair of
+       internal nets whose sum is under 0.1 fF is moved to ``vss`` at both ends, so every net
+       keeps its total capacitance. A pair that touches a port of the cell stays in place
+       whatever its size, because the fifteen slices add their pieces on the same hold bus,
+       tap, strobe or neighbour output.
 
-On the slice as drawn, 79 devices become 56 (12 shorted dummies dropped, 11 parts joined into
-the nf devices of the schematics), which leaves 32 transistors of Magic's 51, and 229
-capacitors become 153 (76 moved to ``vss``). The joined devices carry one mismatch draw each in
-a run with samples. No bench with samples simulates the slice.
+A layout change can split one coupling into several pieces under 0.1 fF. Judged piece by piece,
+a coupling of 0.15 fF a slice from hold_p to strobe would go to ``vss`` in every slice, although
+the fifteen slices add up to 2.25 fF on that hold node, by estimate about 7 mV at the strobe
+edge.
 
-The figures below compare Magic's netlist with the reduced one, with the rest of the quantizer
-as schematics, in the bench decks that signoff wrote, run by hand with one thread.
+On the slice as drawn, 85 devices become 58 (14 shorted dummies dropped, 13 parts joined into
+the nf devices of the schematics), which leaves 34 transistors of Magic's 57. Magic writes one
+capacitor a net pair, 251 in all, of which 86 are under 0.1 fF (2.14 fF). The 45 pairs of
+internal nets among them (1.10 fF) move to ``vss``, and the 41 on ports (1.05 fF, the largest
+0.089 fF, inp to refn 0.078 fF and inn to refp 0.068 fF) stay, which leaves 206 capacitors. The
+joined devices carry one mismatch draw each in a run with samples. No bench with samples
+simulates the slice.
+
+``make reduce-compare`` runs four benches at ss on the whole quantizer, once with Magic's
+netlist (``-D slice_netlist=build/extracted/lace_slice.spice``) and once with the reduced one,
+with the rest of the quantizer as schematics. ``benches/threshold8.sp`` (configuration
+``sweeps/reduce.toml``) ramps the input by 0.25 mV a cycle across threshold 8 and prints the
+midpoint between the last low and the first high decision of comparator 8 and the zero
+crossing of its interpolating pair's output, read just before the strobe. The figures below
+come from ``make reduce-compare`` on commit f39b84a. The CPU seconds are the user time of each
+``signoff sim``, taken with GNU time on a machine that was running other simulations at the
+same time.
 
 .. list-table::
    :header-rows: 1
    :widths: 34 22 22 22
 
-   * - Figure
+   * - Figure at ss
      - Magic's netlist
      - Reduced
      - CPU (s), Magic's / reduced
-   * - decision time at ss, -40 C, the two polarities (ns)
-     - 0.7447, 0.9500
-     - 0.7706, 0.9486
-     - 24.7 / 10.9
-   * - the same at ``reltol=1e-4`` (ns)
-     - 0.7483, 0.9337
-     - 0.7461, 0.9316
-     - 50.6 / 29.2
-   * - kickback at ss, worst tap 12 (mV)
-     - 4.016
-     - 4.112
-     - 18.1 / 12.8
-   * - the same at ``reltol=1e-4`` (mV)
-     - 3.956
-     - 4.025
-     - 57.4 / 30.7
-   * - ramp, first 200 ns at tt, Verilator encoder with its codes read from the event nodes:
-       iterations, time points
-     - 7238, 1760
-     - 7249, 1757
-     - 27.8 / 14.9
+   * - ``th_step`` step_mv at -40 C, full scale down and up, then to -0.4375, +0.4375 and 0 V
+     - 1.130, 1.657, 2.216, 2.527, 2.271
+     - 1.061, 1.560, 2.186, 2.495, 2.267
+     - 162.9 / 117.1
+   * - ``decision`` time_ns at -40 C, rising and falling q
+     - 0.9524, 0.7862
+     - 0.9488, 0.7824
+     - 88.4 / 60.8
+   * - ``kickback`` peak_mv, worst tap (12)
+     - 3.684
+     - 3.686
+     - 83.3 / 55.5
+   * - ``threshold8`` threshold8_mv and crossing8_mv at -40 C
+     - -0.125, -0.0127
+     - -0.125, -0.0125
+     - 143.3 / 103.6
 
-At the default tolerance the faster decision moves by 26 ps, but at ``reltol=1e-4`` the two
-netlists agree within 2.2 ps, while the tolerance alone moves Magic's netlist by 17 ps. The
-difference is therefore the integration error of the default tolerance. The kickback moves by
-1.7% at the tighter tolerance. At the default tolerance, joining the parts alone gives 4.120 mV,
-so the move comes from joining parts. The kit's model gives one device of
-two fingers 0.43% more drain current and 0.23% more gm than two separate one-finger devices at
-the same bias (nfet_01v8_lvt, w 6 um a finger, l 0.5 um, 1.1 V gate, ss, -40 C), and the
-schematics model these devices in the joined form. Dropping the small capacitors in place of
-moving them gave 0.7682 and 0.9474 ns.
+The reduced netlist moves the step error by at most 0.10 mV (the full-scale step up), against
+the 7.8 mV limit, the decision time by under 4 ps and the kickback by 0.1%. Both place
+threshold 8 in the same 0.25 mV step, and the pair output crosses zero 0.15 uV apart. Each run
+takes 28 to 33% less CPU time with the reduced netlist. Joined parts are one known cause of
+the differences. The kit's model gives one device of two fingers 0.43% more drain current and
+0.23% more gm than two separate one-finger devices at the same bias (nfet_01v8_lvt, w 6 um a
+finger, l 0.5 um, 1.1 V gate, ss, -40 C), and the schematics model these devices in the joined
+form. The comparison must be run again on every change of the drawn slice.
 
 Offset bench
 ------------
