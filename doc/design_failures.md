@@ -367,3 +367,46 @@ pass gate of the track path against the inverter of the track_b path, so neither
 every crossing, and the drivers were left as they were. The decision bench (both
 temperatures) and the th_step bench meet their rows at every corner, and the decision bench
 at every crossing.
+
+## Clamp gate one segment above the other output
+
+A wider clamp conducts more near a crossing, so its gate was tried on the tap one segment above
+the other output (load_p5 and load_n5), where a clamp of w = 20 um conducts 1.5 nA half an LSB
+from the crossing at ff, 1.62 V and 85 C with res_high_po high, against 12 nA two segments
+above (frontend_chain with the clamp edited). The step error grew instead. With w = 12 um edited
+into both the schematic and the reduced extraction, th_step at ss and 85 C gave 5.05 and 3.78 mV
+for the full-scale steps with the gate one segment above, against 2.36 and 1.50 mV two segments
+above. That gate follows more of the other output's slow rise, and so does the output that the
+clamp holds. The gate stays on the tap two segments above the other output.
+
+## Preamplifiers near their crossing under vdsat at the hot low-supply corners
+
+With the held input at full scale, the input devices on the high hold node of a preamplifier one
+to five LSB past its crossing stay under vdsat at 1.62 V and 85 C, at ss and at ff with
+res_high_po high: -20 and -40 mV with the 10 um clamp, against -38 and -61 mV with the 5 um one
+(frontend_chain, input_sat_min_mv). At ff the output must stay above about 0.92 V, and the
+preamplifier's own imbalance takes it there about 1.2 LSB from the crossing. Between half an LSB
+and that point the clamp's gate drive rises by only about 0.2 V, so a clamp that conducts a few
+nA half an LSB away carries about a hundred times more at 1.2 LSB, where it would have to carry
+microamps. Clamps of w = 20 and 40 um gave -17 and -6 mV with 12 and 24 nA half an LSB from the
+crossing (frontend_chain with the clamp edited). No clamp on a load tap mends this without
+loading the crossing, so the 10 um clamp was kept. The fully imbalanced preamplifiers keep at
+least 38 mV, and th_step at both corners stays within its row (front-end notes).
+
+## Step deck ended before its last strobe
+
+The lengthened th_step deck first ended at 206 ns, before the strobe of its last sample, and the
+run stopped on the missing measure. It now ends at 211 ns.
+
+## Comparison in a let read as a redirection
+
+The first threshold8 deck wrote `let high = q_k > half`, which ngspice reads as the let's output
+redirected to a file named half. high then took the value of q, every reading counted as a flip,
+and the deck printed no threshold. The deck compares with `gt`.
+
+## Capacitance tests that passed any value
+
+The reducer's tests compared capacitances in farads with `pytest.approx`, whose default
+absolute tolerance of 1e-12 passes any value of a few fF. A new test of the total capacitance
+passed on the old reducer for that reason. Every capacitance in those tests is now compared in
+fF.
