@@ -38,7 +38,7 @@ xr2f load_n5 outn vss sky130_fd_pr__res_high_po_1p41 l=11.82
 * 18 kohm. each clamp is a follower from vdd onto one output, with its gate on the tap two segments
 * above the other output, which rises to vdd once that side carries no current.
 * w 10 keeps the input devices of a fully imbalanced preamplifier 38 mv over vdsat at ff, 1.62 v,
-* 85 c with res high, 43 mv at ss, 85 c and 96 mv at ss, where w 5 left 0 and 4 mv at the hot ends.
+* 85 c with res high, 43 mv at ss, 85 c and 96 mv at ss, where w 5 left -2 and 3 mv at the hot ends.
 * at those two, preamplifiers one to five lsb past their crossing still sit up to 40 mv under vdsat,
 * because their own load takes the output that low while the clamp must still be off.
 * the wider clamp conducts more near a crossing: 5 na half an lsb away at ff, 1.62 v, 85 c with
