@@ -203,6 +203,7 @@ The other rows were checked on this design with one run each, on the extracted s
 | kickback | `signoff sim signoff/lace.toml kickback --corner ff` | 3.75 mV worst, tap 12 |
 | offset (schematic) | `signoff sim -j 2 signoff/lace.toml offset --samples 2 --at temp=85` (tt, 1.62 V) | 2.01 and 0.01 mV |
 | lace_core DRC and LVS | `signoff run signoff/lace_core.toml --only drc` and `--only lvs` | DRC clean, LVS matched |
+| ramp150 | `signoff sim signoff/lace.toml ramp150 --corner ss` | 0 missing codes (447 s of CPU time on the shared machine) |
 
 ## Design failures
 
@@ -213,6 +214,6 @@ The preamplifier offset and the interpolating gain at ff each failed in the firs
 - The interpolating gain at ss, -40 C and 1.62 V with res_high_po high is 5.97, above the upper limit of 5.5. The gain is gm/ID times a fixed 0.3 V, and res_high_po alone spans about ±14% between its corners, so a fixed bias current cannot hold the gain inside a range of 4 to 5.5 at every corner. All 85 C cases lie between 4.05 and 5.15.
 - The time constants exceed the budgeted 0.65 ns and 0.4 ns. The load resistors add about 6 fF of their own capacitance at each output, and the preamplifier's larger input devices add drain and gate-drain capacitance. The margin for the 150 MS/s row must be confirmed on the decision and ramp benches.
 - The tails run about 5% high because of the 1 MOhm across the bias source, which brings the front end to 1.34 mA at tt against the budgeted 1.27 mA.
-- The output clamp slowed the preamplifier time constant by about 20% on the schematic, and its widening to 10 um by a further 17 to 21%.
+- The output clamp slowed the preamplifier time constant by about 20% on the schematic, and its widening to 10 um by a further 17 to 21%. The ramp at 150 MS/s still saw every code at ss after the widening, and was not rerun at tt and ff.
 - At 85 C and 1.62 V the preamplifiers one to five LSB from their crossings at full scale still sit up to 20 mV under vdsat (ss) and 40 mV (ff, res high). The step error there is at most 2.71 and 3.45 mV.
 - The block offset decks ran at tt only. The threshold offset at 1.62 V and both temperature ends comes from the offset bench of the whole chain.
