@@ -48,6 +48,11 @@ COMPARATOR_RAMPS = [(0.08, 0.02, 1e-4), (0.015, 0.0025, 1e-4), (0.003, 0.0005, 1
 # measured beyond it, and the decision run shares the tolerance of this last ramp
 NOMINAL_RAMP = (0.0003, 0.00005, 1e-4)
 
+# the draws stop at 2.5 mv steps, spanning 2.5 mv beyond the 20 mv steps of the first ramp. a
+# comparator offset reaches the input divided by about 20, the gain of a preamplifier and a pair,
+# so the step adds about 0.04 mv rms there against a threshold sigma of 3 to 4 mv.
+DRAW_RAMPS = [(0.08, 0.02, 1e-4), (0.0125, 0.0025, 1e-4)]
+
 
 class Environment:
     def __init__(self, variables=os.environ, jobs=1):
@@ -465,7 +470,7 @@ def comparator_group(environment, group, size, common, seed):
     """Ramps that narrow around the thresholds of one strobe group."""
     label = "comparator" if seed is None else "comparator_draws"
     centres = [0.0] * size
-    ramps = COMPARATOR_RAMPS if seed is not None else COMPARATOR_RAMPS + [NOMINAL_RAMP]
+    ramps = DRAW_RAMPS if seed is not None else COMPARATOR_RAMPS + [NOMINAL_RAMP]
     for stage, (span, step, tolerance) in enumerate(ramps, 1):
         centres = comparator_ramps(environment, [centre - span for centre in centres],
                                    [centre + span for centre in centres], round(2 * span / step) + 1, common,

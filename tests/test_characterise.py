@@ -329,3 +329,17 @@ def test_a_failed_run_stops_the_characterisation(environment, monkeypatch):
     with ThreadPoolExecutor(max_workers=8) as pool:
         with pytest.raises(traces.TraceError):
             characterise.comparator_offsets(environment, 40, 0.9, pool, seed=1)
+
+
+def test_comparator_draws_stop_at_the_second_ramp_and_the_nominal_goes_on(environment, monkeypatch):
+    stages = {}
+
+    def ramps(environment, lows, highs, cycles, common, seed, folder_name, tolerance):
+        stages.setdefault(seed is None, []).append((round(highs[0] - lows[0], 6), cycles))
+        return [(low + high) / 2 + 0.001 for low, high in zip(lows, highs)]
+
+    monkeypatch.setattr(characterise, "comparator_ramps", ramps)
+    characterise.comparator_group(environment, 0, 13, 0.9, 1150)
+    characterise.comparator_group(environment, 0, 1, 0.9, None)
+    assert stages[False] == [(0.16, 9), (0.025, 11)]
+    assert stages[True] == [(0.16, 9), (0.03, 13), (0.006, 13), (0.0006, 13)]
