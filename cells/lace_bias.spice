@@ -21,4 +21,10 @@ xen_p en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 xoff vbn en_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 cw_vbn vbn vss 5f
+
+* operating point hint
+* from a start at zero, newton does not converge on vbn once the tails are loaded, so every
+* operating point and every point of a dc sweep fell back to gmin stepping, several times the
+* iterations. vbn lies at 0.69 to 0.77 v with en high at every corner.
+.nodeset v(vbn)=0.75
 .ends lace_bias

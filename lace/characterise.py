@@ -48,10 +48,10 @@ COMPARATOR_RAMPS = [(0.08, 0.02, 1e-4), (0.015, 0.0025, 1e-4), (0.003, 0.0005, 1
 # measured beyond it, and the decision run shares the tolerance of this last ramp
 NOMINAL_RAMP = (0.0003, 0.00005, 1e-4)
 
-# the draws stop at 2.5 mv steps, spanning 2.5 mv beyond the 20 mv steps of the first ramp. a
+# the draws stop at 5 mv steps, spanning 2.5 mv beyond the 20 mv steps of the first ramp. a
 # comparator offset reaches the input divided by about 20, the gain of a preamplifier and a pair,
-# so the step adds about 0.04 mv rms there against a threshold sigma of 3 to 4 mv.
-DRAW_RAMPS = [(0.08, 0.02, 1e-4), (0.0125, 0.0025, 1e-4)]
+# so the step adds about 0.07 mv rms there against a threshold sigma of 3 to 4 mv.
+DRAW_RAMPS = [(0.08, 0.02, 1e-4), (0.0125, 0.005, 1e-4)]
 
 
 class Environment:

@@ -341,5 +341,5 @@ def test_comparator_draws_stop_at_the_second_ramp_and_the_nominal_goes_on(enviro
     monkeypatch.setattr(characterise, "comparator_ramps", ramps)
     characterise.comparator_group(environment, 0, 13, 0.9, 1150)
     characterise.comparator_group(environment, 0, 1, 0.9, None)
-    assert stages[False] == [(0.16, 9), (0.025, 11)]
+    assert stages[False] == [(0.16, 9), (0.025, 6)]
     assert stages[True] == [(0.16, 9), (0.03, 13), (0.006, 13), (0.0006, 13)]
