@@ -179,33 +179,25 @@ cw_qb8 qb8 0 2.5f
 
 * coarse levels of 8 mV from -23 mV to +25 mV, then 2 mV levels across the first low-to-high
 * step that the coarse pass found. the offset is read on the fine pass alone, on the odd-millivolt
-* grid of a single 2 mV ramp across +-24 mV (6.5 sigma), in 12 cycles in place of 24. a sample
-* whose coarse pass finds no step writes nothing, so its reading fails.
+* grid of a single 2 mV ramp across +-24 mV (6.5 sigma). the coarse pass stops at its first high
+* decision after the lead-in, decided at 10 ns, so a sample takes about 11 cycles in place of 24.
+* a sample whose coarse pass finds no step writes nothing, so its reading fails.
+.csparam half_vdd={vdd/2}
 .control
-let half = 0
 let coarse_first = -23m
 let coarse_step = 8m
 let coarse_levels = 7
 let stop = 16n + coarse_levels * 10n
+stop when v(q8) > $&half_vdd when time > 14n
 tran 0.1n $&stop 0 0.5n
-let half = mean(v(vdd)) / 2
+delete all
 
-* the decision on each level is read just before the next clk rise
-let level = 0
-let before = 1
+* level k is sampled at 15 + 10 k ns and decided 5 ns later, so a stop within its cycle makes it
+* the first high level
+let ended = time[length(time) - 1]
 let found = -1
-while level lt coarse_levels
-  let read_at = 24.9n + level * 10n
-  meas tran coarse_q8 find v(q8) at=$&read_at
-  if found lt 0
-    if coarse_q8 gt half
-      if before eq 0
-        let found = level
-      end
-    end
-  end
-  let before = coarse_q8 gt half
-  let level = level + 1
+if ended lt stop - 1n
+  let found = floor((ended - 15n) / 10n)
 end
 
 if found gt 0
