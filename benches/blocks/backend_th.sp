@@ -1,14 +1,35 @@
-lace_th settling, time constant and pedestal at a full-scale step
+lace_th settling, pedestal and gain at the strobe, loaded by the sixteen preamplifiers
 
+.param period=10n
 vsupply vdd 0 {vdd}
 .include ../include/enable.inc
-vclock clk_source 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
+vclock clk_source 0 pulse(0 {vdd} 5n 100p 100p {period/2-100p} {period})
 rclock clk_source clk 50
 xclkgen clk en track track_b strobe vdd 0 lace_clkgen
 
-* full scale, then the low end on inp, then mid scale
-vinp inp_source 0 pwl(0 1.45 16n 1.45 16.1n 0.95 46n 0.95 46.1n 1.2)
-vinn inn_source 0 pwl(0 0.95 16n 0.95 16.1n 1.45 46n 1.45 46.1n 1.2)
+* strobe gates of the fifteen comparators, so that the strobe comes when it does in the quantizer
+.include ../include/strobe_load.inc
+xstrobe1 strobe vdd 0 strobe_load
+xstrobe2 strobe vdd 0 strobe_load
+xstrobe3 strobe vdd 0 strobe_load
+xstrobe4 strobe vdd 0 strobe_load
+xstrobe5 strobe vdd 0 strobe_load
+xstrobe6 strobe vdd 0 strobe_load
+xstrobe7 strobe vdd 0 strobe_load
+xstrobe8 strobe vdd 0 strobe_load
+xstrobe9 strobe vdd 0 strobe_load
+xstrobe10 strobe vdd 0 strobe_load
+xstrobe11 strobe vdd 0 strobe_load
+xstrobe12 strobe vdd 0 strobe_load
+xstrobe13 strobe vdd 0 strobe_load
+xstrobe14 strobe vdd 0 strobe_load
+xstrobe15 strobe vdd 0 strobe_load
+
+* full scale, then the low end on inp from 1 ns after the second clk rise, then mid scale from
+* 1 ns after the fifth
+.param step_low={6n+period} step_mid={6n+4*period}
+vinp inp_source 0 pwl(0 1.45 {step_low} 1.45 {step_low+100p} 0.95 {step_mid} 0.95 {step_mid+100p} 1.2)
+vinn inn_source 0 pwl(0 0.95 {step_low} 0.95 {step_low+100p} 1.45 {step_mid} 1.45 {step_mid+100p} 1.2)
 rinp inp_source inp 100
 rinn inn_source inn 100
 xth inp inn track track_b hold_p hold_n vdd 0 lace_th
@@ -43,28 +64,10 @@ xpreamp14 hold_p hold_n tap14 tap3 vbn vdd 0 loaded_preamp
 xpreamp15 hold_p hold_n tap15 tap2 vbn vdd 0 loaded_preamp
 xpreamp16 hold_p hold_n tap16 tap1 vbn vdd 0 loaded_preamp
 
-* array wiring as in the offset bench
-cw_hold_p hold_p 0 40f
-cw_hold_n hold_n 0 40f
-cw_vbn vbn 0 40f
-cw_tap1 tap1 0 10f
-cw_tap2 tap2 0 10f
-cw_tap3 tap3 0 10f
-cw_tap4 tap4 0 10f
-cw_tap5 tap5 0 10f
-cw_tap6 tap6 0 10f
-cw_tap7 tap7 0 10f
-cw_tap8 tap8 0 10f
-cw_tap9 tap9 0 10f
-cw_tap10 tap10 0 10f
-cw_tap11 tap11 0 10f
-cw_tap12 tap12 0 10f
-cw_tap13 tap13 0 10f
-cw_tap14 tap14 0 10f
-cw_tap15 tap15 0 10f
-cw_tap16 tap16 0 10f
+* hold, strobe, track, vbn and tap wiring as in the offset bench
+.include ../include/array_wiring.inc
 
-.save v(vdd) v(clk) v(track) v(track_b) v(hold_p) v(hold_n) v(inp_source) v(inn_source)
+.save v(vdd) v(clk) v(track) v(track_b) v(strobe) v(hold_p) v(hold_n)
 
 .control
 tran 20p 60n
@@ -76,9 +79,8 @@ meas tran held_high find v(hold_p) at=9n
 meas tran held_low_first find v(hold_p) at=29n
 meas tran held_low find v(hold_p) at=39n
 meas tran held_mid find v(hold_p) at=59n
-meas tran held_diff_plus find diff at=9n
-meas tran held_diff_minus find diff at=39n
 meas tran held_diff_first find diff at=29n
+meas tran held_diff_minus find diff at=39n
 meas tran held_diff_mid find diff at=59n
 
 * first tracking phase after the step
@@ -98,7 +100,6 @@ let pedestal_high_mv = (held_high-1.45)*1e3
 let pedestal_low_mv = (held_low-0.95)*1e3
 let pedestal_mid_mv = (held_mid-1.2)*1e3
 let pedestal_diff_mid_mv = held_diff_mid*1e3
-let gain = (held_diff_plus-held_diff_minus)/1.0
 
 echo "track_time_ns = $&track_time_ns"
 echo "settle_1mv_ns = $&settle_1mv_ns"
@@ -110,6 +111,35 @@ echo "pedestal_high_mv = $&pedestal_high_mv"
 echo "pedestal_mid_mv = $&pedestal_mid_mv"
 echo "pedestal_low_mv = $&pedestal_low_mv"
 echo "pedestal_diff_mid_mv = $&pedestal_diff_mid_mv"
-echo "gain = $&gain"
+
+* gain at the strobe from the second full-scale sample and the third of the other sign, which carry
+* no memory of a step, and the switch edges of the second sample
+foreach rate 100 150
+  if $rate = 150
+    alterparam period=6.6667n
+    reset
+    tran 20p 43n
+    let half = v(vdd)[0]/2
+    let diff = v(hold_p)-v(hold_n)
+  end
+  let cycle = 1e-8
+  if $rate = 150
+    let cycle = 6.6667e-9
+  end
+  let second = 5e-9+cycle-1e-10
+  let fifth = 5e-9+4*cycle-1e-10
+  meas tran strobe_plus when v(strobe)=$&half rise=1 td=$&second
+  meas tran strobe_minus when v(strobe)=$&half rise=1 td=$&fifth
+  meas tran held_plus find diff at=$&strobe_plus
+  meas tran held_minus find diff at=$&strobe_minus
+  meas tran track_fall when v(track)=$&half fall=1 td=$&second
+  meas tran track_b_rise when v(track_b)=$&half rise=1 td=$&second
+  let gain = (held_plus-held_minus)/1.0
+  let hold_skew_ps = (track_b_rise-track_fall)*1e12
+  let strobe_after_ns = (strobe_plus-track_fall)*1e9
+  echo "gain_$rate = $&gain"
+  echo "hold_skew_ps_$rate = $&hold_skew_ps"
+  echo "strobe_after_track_ns_$rate = $&strobe_after_ns"
+end
 .endc
 .end
