@@ -46,19 +46,25 @@ xgate_p1 hold_early clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=
 xgate_p2 hold_early delay_4 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * track and track_b drivers
-* the pass gate matches the extra inverter of the track_b path so the two switch edges coincide
-* half the width of that inverter leaves under 25 ps of skew at every corner
-xmatch_n hold_pass vdd hold_early vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmatch_p hold_pass vss hold_early vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsplit_n track_early hold_early vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsplit_p track_early hold_early vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* about 220 ff of switch and dummy gates, the 4 um, 50 ff point scaled, delay table ss
-xtrack_n track hold_pass vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xtrack_p track hold_pass vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* about 400 ff since the pfet switches were doubled, the same point scaled. at ss track_b rises from
-* 0.2 to 1.4 v in 95 ps and the two edges stay within 11 ps of each other, so the drivers were kept
-xtrack_b_n track_b track_early vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xtrack_b_p track_b track_early vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* the pass gate matches the extra inverter of the track_b path so the two switch edges coincide.
+* 4/8 um, because 2/4 um spread the skew over 28 ps of the corners against 18 ps, backend_th
+xmatch_n hold_pass vdd hold_early vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmatch_p hold_pass vss hold_early vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 10 um into about 150 ff of track_b driver gates, the 4 um, 50 ff point scaled, delay table ss.
+* 8 um put the skew at 22 ps at fast_hot_low_res_high and 11 um at -23 ps at ss, backend_th
+xsplit_n track_early hold_early vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsplit_p track_early hold_early vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* about 70 ff of nfet switch gates, the nfet dummy inverter and wiring, the 2 um, 50 ff point scaled,
+* delay table ss
+xtrack_n track hold_pass vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtrack_p track hold_pass vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* about 450 ff of pfet switch gates, wiring and the pfet dummy inverter, at twice the width that the
+* delay table asks for, because the gain follows the rising edge. a slower edge sends more of the
+* switch charge back to the source, and 16/32 um spread the gain from 0.989 to 1.011 over the crossings.
+* l 0.18 on the pfet, which is off in standby, where l 0.15 leaks 44 na/um at ff. 72 um at l 0.18
+* drives as 64 um at l 0.15
+xtrack_b_n track_b track_early vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xtrack_b_p track_b track_early vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=0.18 ad=20.88 as=20.88 pd=144.58 ps=144.58
 
 * enable synchroniser
 * two rising-edge flip-flops of clocked-inverter latches, which pass no data while both
