@@ -10,21 +10,39 @@ q rises about 0.1 ns later than it falls. A set passes through both NAND gates b
 
 ## lace_clkgen
 
-strobe is clk inverted three times: a 2 um input inverter, a 4 um stage and a 16 um stage, scaled at a fanout of about four from the delay table onto 15 comparator strobe gates plus 30 fF of estimated wiring. The track delay is two minimum inverters (0.42 um nfet, 0.84 um pfet) each loaded with a 26 fF cap_mim_m3_1, followed by two squaring inverters. A NAND of the undelayed clk_b and the delayed copy makes hold_early, which rises at once on the rising edge of clk and falls only after the delay. track is taken from hold_early through an always-on pass gate and an 8 um inverter, and track_b through a 4 um inverter and a 16 um inverter. The pass gate stands in for the extra inverter of the track_b path, which holds the skew between the two switch edges to within 25 ps at every corner.
+strobe is clk inverted three times: a 2 um input inverter, a 4 um stage and a 16 um stage, scaled at a fanout of about four from the delay table onto 15 comparator strobe gates plus 30 fF of estimated wiring. The track delay is two minimum inverters (0.42 um nfet, 0.84 um pfet) each loaded with a 26 fF cap_mim_m3_1, followed by two squaring inverters. A NAND of the undelayed clk_b and the delayed copy makes hold_early, which rises at once on the rising edge of clk and falls only after the delay. track is taken from hold_early through an always-on pass gate of 4/8 um and a 2 um inverter, and track_b through a 10 um inverter and a 32 um inverter whose pfet is 72 um at l = 0.18 um. The pass gate stands in for the extra inverter of the track_b path. With 15 fF of array wiring on each line, as in the quantizer, track_b rises between 14 ps before and 7 ps after track falls at every corner and crossing (backend_th). The track_b driver is twice as wide as its load would need, for the reason given under lace_th. Its pfet is at l = 0.18 um because it is off in standby, where a pfet_01v8 at l = 0.15 um leaks 44 nA/um at ff and one at 0.18 um 0.15 nA/um.
 
 ## lace_th
 
-Each side has a transmission gate of pfet_01v8_lvt (30 um by 0.35 um) and nfet_01v8_lvt (10 um by 0.15 um), half-size dummies of both types with their drain and source on the hold node, and a 16.5 um square cap_mim_m3_1 of about 0.55 pF. The sixteen preamplifier gates and the switch junctions bring the hold node to about 0.8 pF. At ss and the low end of the input (0.95 V) the nfet is off, so the pfet carries the signal alone. The ss table gives 11 uA/um and 0.24 V of saturation voltage at its effective gate drive of about 0.85 V, which is about 360 Ohm at 30 um and puts the time constant with the 100 Ohm source near the 0.6 ns target.
+Each side has a transmission gate of pfet_01v8_lvt (60 um by 0.35 um) and nfet_01v8_lvt (10 um by 0.15 um), a 12 um square cap_mim_m3_1 of about 0.29 pF, and two dummies with their drain and source on the hold node, a pfet_01v8_lvt of 37 um and an nfet_01v8_lvt of 5 um. At ss and the low end of the input (0.95 V) the nfet is off, so the pfet carries the signal alone. The ss table gives 11 uA/um and 0.24 V of saturation voltage at its effective gate drive of about 0.85 V, which is about 180 Ohm at 60 um.
 
-The dummies cancel most of the channel charge, but not all of it, and the residue grows with the input level. The single-ended pedestal is 0.2 to 0.6 mV at the low end and 3.4 to 7.4 mV at the high end. At mid scale the two sides differ by 0.2 to 1.2 mV, which is residue of the preceding full-scale step rather than channel charge. The differential result is a gain of 1.006 to 1.014, which the model takes from the tt run.
+The dummies are driven by two inverters inside the cell. dummy_p falls one inverter delay (about 0.23 ns at ss) after track_b rises, and dummy_n rises about 94 ps after track falls, so each dummy turns on only after both switches have opened and takes its channel charge from the hold node alone. The skew between track and track_b then no longer enters the gain. When the dummies sat on track and track_b, a pfet dummy that turned on before its switch opened drew part of its charge through the switch, and the gain ran from 1.023 at ss, where track_b rose 12 ps early, to 1.045 at ff, where it rose 27 ps late.
+
+The switch leaves about 0.6 of its signal-dependent charge on the hold node, so the pfet dummies are 37 um rather than half the switch. The gain falls by 0.0037 for each um of dummy at ss (1.012, 1.001 and 0.990 at 34, 37 and 40 um). That share also depends on how fast track_b rises against the switch's own conduction, because a slower edge returns more charge to the source. With the former 16/32 um track_b driver the gain spread from 0.989 to 1.011 over the crossings, and the driver was doubled. The nfet dummies stay at half size, because the nfet pair moves the gain by about 0.001.
+
+The gain is the held difference at the strobe over the input difference of the source, for full-scale samples of both signs that follow a sample of the same input, with the sixteen preamplifiers, the comparators' strobe gates and the array wiring as load. backend_th reads it at 100 and 150 MS/s and reads the skew of the same edges. Its figures, from `python3 -m lace.spice benches/blocks/backend_th.sp` with the crossing settings of sweeps/crossings.mk, are below for commit 1ade28b (before, the former dummies and drivers) and for commit cde4947 (after).
+
+| Setting | Gain before, 100 / 150 MS/s | Skew before (ps) | Gain after, 100 / 150 MS/s | Skew after (ps) |
+|---|---|---|---|---|
+| tt | 1.0338 / 1.0338 | 17 | 1.0011 / 1.0011 | 2 |
+| ss, slow_cold | 1.0228 / 1.0229 | -12 | 1.0011 / 1.0011 | -14 |
+| ff | 1.0448 / 1.0449 | 27 | 0.9987 / 0.9987 | 1 |
+| fast_hot_low | 1.0381 / 1.0387 | 17 | 0.9928 / 0.9930 | 7 |
+| fast_hot_low_res_high | 1.0313 / 1.0317 | 17 | 0.9978 / 0.9981 | 7 |
+| fast_cold_high | 1.0450 / 1.0451 | 23 | 1.0081 / 1.0081 | -6 |
+| slow_hot_high | 1.0290 / 1.0291 | 21 | 0.9974 / 0.9973 | -3 |
+| slow_passives_low | 1.0239 / 1.0239 | -12 | 0.9989 / 0.9989 | -14 |
+| fast_passives_high | 1.0411 / 1.0412 | 27 | 1.0007 / 1.0007 | 1 |
+
+The skew is the rise of track_b at half supply less the fall of track, and the budget is 25 ps either way. The strobe comes 4.8 to 4.9 ns after track falls at 100 MS/s and 3.2 ns at 150 MS/s, and the gain differs by at most 0.0003 between the two, so it no longer depends on the length of the hold. The single-ended pedestal is now nearly the same at every level, -3.6, -4.6 and -4.2 mV at 1.45, 1.2 and 0.95 V at tt, against 20.1, 9.0 and 3.2 mV before.
 
 ## Measured figures
 
 Decision time runs from the falling edge of clk at 50% to q at half supply, through lace_clkgen. Each comparator input is driven through the six res_high_po_1p41 segments of an interpolating pair's load (about 20 kOhm at tt) and carries the drain of one pair device and the 8.0 fF of wiring extracted from the drawn slice. Fourteen further comparators, driven the same way, share strobe, and a lace_th loads track and track_b. Each decision is started from the opposite full-scale decision (0.6 V at the comparator) and followed by one.
 
-In the track-and-hold deck each hold node drives the sixteen lace_preamp instances on their ladder taps, with lace_ladder and lace_bias fed from the bench sources, one interpolating pair gate and 8 fF on every preamplifier output, and 40 fF of array wiring on each hold node.
+In the track-and-hold deck each hold node drives the sixteen lace_preamp instances on their ladder taps, with lace_ladder and lace_bias fed from the bench sources, one interpolating pair gate and 8 fF on every preamplifier output, and 40 fF of array wiring on each hold node. The strobe carries the strobe gates of fifteen comparators, and track and track_b carry 15 fF of wiring each, as in the quantizer.
 
-Every figure in the table is from the schematic. The corners are those of the sign-off configuration unless stated: tt is 27 C and 1.8 V, ss is -40 C and 1.62 V with the high passive corner, ff is 85 C and 1.98 V with the low passive corner.
+Every figure in the table is from the schematic. The rows of the track delay, the track edges, the clock generator's power and lace_th were rerun on commit cde4947. backend_clkgen carries no wiring on track and track_b, so its skew reads 19 to 23 ps later than backend_th, which has the quantizer's 15 fF on each line. The corners are those of the sign-off configuration unless stated: tt is 27 C and 1.8 V, ss is -40 C and 1.62 V with the high passive corner, ff is 85 C and 1.98 V with the low passive corner.
 
 | Figure | Corner | Value | Deck |
 |---|---|---|---|
@@ -40,38 +58,41 @@ Every figure in the table is from the schematic. The corners are those of the si
 | decision time, 10 mV, q rising / falling | ff | 0.43 / 0.36 ns | backend_comparator |
 | decision time, 10 mV, q rising / falling | ff, -40 C | 0.39 / 0.33 ns | backend_comparator |
 | decision time, 10 mV, q rising / falling | ff, 1.62 V | 0.55 / 0.46 ns | backend_comparator |
-| track delay less slower 70 mV decision | tt / ss / ff | 0.36 / 0.76 / 0.21 ns | backend_comparator |
-| track delay less slower 70 mV decision | ss 85 C / ff -40 C / ff 1.62 V | 0.70 / 0.20 / 0.29 ns | backend_comparator |
+| track delay less slower 70 mV decision | tt / ss / ff | 0.37 / 0.78 / 0.21 ns | backend_comparator |
+| track delay less slower 70 mV decision | ss 85 C / ff -40 C / ff 1.62 V | 0.71 / 0.21 / 0.28 ns | backend_comparator |
 | peak differential kickback at the comparator input | tt / ss / ff | 16 / 16 / 14 mV | backend_comparator |
 | strobe delay from clk falling | tt / ss / ff | 0.19 / 0.26 / 0.15 ns | backend_clkgen |
 | strobe 20-80% rise | tt / ss / ff | 57 / 75 / 54 ps | backend_clkgen |
-| track delay from clk falling | tt / ss / ff | 0.86 / 1.47 / 0.60 ns | backend_clkgen |
-| track fall from clk rising | tt / ss / ff | 0.27 / 0.40 / 0.21 ns | backend_clkgen |
-| skew of track_b rise after track fall | tt / ss / ff | 16 / -19 / 25 ps | backend_clkgen |
-| supply power of clkgen, 15 comparators and lace_th | tt / ss / ff | 0.48 / 0.36 / 0.66 mW | backend_clkgen |
-| time from track rising to 1 mV of a 0.95 V final value | tt / ss / ff | 3.11 / 11.08 / 2.31 ns | backend_th |
-| margin from 1 mV settling to the sampling edge | tt / ss / ff | 1.31 / -7.17 / 2.31 ns | backend_th |
-| track time constant at the low end | tt / ss / ff | 0.41 / 0.86 / 0.26 ns | backend_th |
-| held error of the first sample after a full-scale step, hold_p | tt / ss / ff | 0.61 / 3.90 / 0.19 mV | backend_th |
-| held error of the first sample after a full-scale step, differential | tt / ss / ff | 2.95 / 21.35 / 0.48 mV | backend_th |
-| pedestal at 1.45 / 1.2 / 0.95 V | tt | 5.3 / 1.9 / 0.4 mV | backend_th |
-| pedestal at 1.45 / 1.2 / 0.95 V | ss | 3.4 / 0.7 / 0.2 mV | backend_th |
-| pedestal at 1.45 / 1.2 / 0.95 V | ff | 7.4 / 3.0 / 0.6 mV | backend_th |
-| differential pedestal at 1.2 V, first sample after full scale | tt / ss / ff | -0.75 / -1.18 / -0.21 mV | backend_th |
-| differential gain | tt / ss / ff | 1.010 / 1.006 / 1.014 | backend_th |
+| track delay from clk falling | tt / ss / ff | 0.87 / 1.49 / 0.61 ns | backend_clkgen |
+| track fall from clk rising | tt / ss / ff | 0.29 / 0.43 / 0.24 ns | backend_clkgen |
+| skew of track_b rise after track fall, no wiring on track and track_b | tt / ss / ff | 25 / 9 / 20 ps | backend_clkgen |
+| supply power of clkgen, 15 comparators and lace_th | tt / ss / ff | 0.57 / 0.42 / 0.78 mW | backend_clkgen |
+| time from track rising to 1 mV of a 0.95 V final value | tt / ss / ff | 2.53 / 3.74 / 2.02 ns | backend_th |
+| margin from 1 mV settling to the sampling edge | tt / ss / ff | 1.90 / 0.18 / 2.61 ns | backend_th |
+| track time constant at the low end | tt / ss / ff | 0.22 / 0.38 / 0.16 ns | backend_th |
+| held error of the first sample after a full-scale step, hold_p | tt / ss / ff | 0.88 / 2.58 / 0.35 mV | backend_th |
+| held error of the first sample after a full-scale step, differential | tt / ss / ff | 0.38 / -0.75 / 0.19 mV | backend_th |
+| pedestal at 1.45 / 1.2 / 0.95 V | tt | -3.6 / -4.6 / -4.2 mV | backend_th |
+| pedestal at 1.45 / 1.2 / 0.95 V | ss | -1.1 / -1.9 / -1.6 mV | backend_th |
+| pedestal at 1.45 / 1.2 / 0.95 V | ff | -7.2 / -7.4 / -6.6 mV | backend_th |
+| differential pedestal at 1.2 V, first sample after full scale | tt / ss / ff | -0.42 / -0.96 / -0.20 mV | backend_th |
+| differential gain at the strobe, 100 MS/s | tt / ss / ff | 1.0011 / 1.0011 / 0.9987 | backend_th |
+| differential gain at the strobe, 150 MS/s | tt / ss / ff | 1.0011 / 1.0011 / 0.9987 | backend_th |
+| skew of track_b rise after track fall, quantizer wiring | tt / ss / ff | 2 / -14 / 1 ps | backend_th |
 | comparator offset, seeds 1 to 6 | tt, 27 C, 1.62 V | 7.5, -11.5, -12.5, -0.5, -1.5, 8.5 mV (sigma 9.0 mV) | backend_offset |
 
-The offset deck ramps the comparator input by 1 mV per cycle through lace_clkgen with the model's mismatch switched on, so each value is resolved to 1 mV. Six draws give only a rough sigma. The 70 mV and 10 mV figures are at the comparator input and leave out its offset. At ss the hold node is not within 1 mV of 0.95 V when tracking ends, and reaches it only in the following tracking phase, so the 11.08 ns and -7.17 ns entries are that later crossing.
+The offset deck ramps the comparator input by 1 mV per cycle through lace_clkgen with the model's mismatch switched on, so each value is resolved to 1 mV. Six draws give only a rough sigma. The 70 mV and 10 mV figures are at the comparator input and leave out its offset.
 
-The track-and-hold misses three of its budgets with the preamplifiers as its load. The time constant is 0.86 ns at ss against 0.6 ns. The hold node is not settled to 1 mV at the ss sampling edge. The first sample after a full-scale step is held 21.35 mV (differential) from the settled value at ss and 2.95 mV at tt, against 1 mV. At full scale both pairs of every preamplifier steer their 50 uA into one 18 kOhm load, so at 1.62 V with the high passive corner that output falls to about 0.63 V, level with the common source of the pair whose gate is at 1.45 V. The sixteen input devices on the upper hold node then sit in deep triode (about 20 mV from drain to source at ss), and their whole channel capacitance ties the hold node to outputs that settle through 18 kOhm over several nanoseconds. At ss hold_p is still about 3 mV and hold_n about 5 mV from their final values at the sampling edge, and hold_n falls a further 10 mV while it is held.
+With the preamplifiers as its load and their output clamps, the track-and-hold meets its time constant (0.38 ns at ss against 0.55 ns) and settles to 1 mV before the sampling edge at every corner. The first sample after a full-scale step is held 0.75 mV (differential) from the settled value at ss, within the deck's 1 mV, while hold_p alone is 2.58 mV off, most of it common to both sides. At fast_hot_low_res_high the differential error is 2.87 mV, as it was before the gain mend (2.75 mV), which the crossings document gives with its cause. The whole quantizer's th_step row, which allows 7.8 mV, gives 0.38 and 0.82 mV at ss on the extracted slice.
 
 ## Open points
 
 - The decision ends at least 0.20 ns before tracking starts at every corner tried, but the fast corners have the least margin because the track delay shrinks with the inverters while the latch is already near its floor.
-- After a full-scale step the hold node misses 1 mV by the sampling edge at ss, and the first held sample is in error by up to 21 mV, because the preamplifier input devices on the upper hold node are in triode at full scale. The 150 MS/s stretch row leaves about 1.9 ns of tracking at ss, about two of the time constants measured with that load.
+- The 150 MS/s stretch row leaves about 1.9 ns of tracking at ss, five of the 0.38 ns time constants measured with the preamplifiers as load.
+- The gain of the track-and-hold rests on the dummies taking their charge back one inverter after the switches open, and on the rising edge of track_b. Both hold on the schematic with estimated wire loads. A drawn track-and-hold must keep the dummy width at 0.62 of the switch and the track_b edge as fast, or its gain moves by about 0.004 for each um of dummy and by up to 0.025 for a driver of half the width.
 - The comparator puts about 16 mV of differential kickback on its own input through the 20 kOhm load strips. Its effect at the ladder taps, after the interpolating pair and the preamplifier, is for the kickback bench to show on the whole quantizer.
 - The supply figure in backend_clkgen includes the comparators and the track-and-hold, so it is an upper bound on the clock buffers alone.
 
 ## Design failures
 
-The track delay and the skew between track and track_b each failed in the first cut. Both are described, with cause and fix, in the design failure notes.
+The track delay and the skew between track and track_b each failed in the first cut, and the track-and-hold's gain later missed 1 +- 0.01 because of the dummies' timing and the track_b edge. Each is described, with cause and fix, in the design failure notes.

@@ -367,3 +367,48 @@ pass gate of the track path against the inverter of the track_b path, so neither
 every crossing, and the drivers were left as they were. The decision bench (both
 temperatures) and the th_step bench meet their rows at every corner, and the decision bench
 at every crossing.
+
+## Track-and-hold gain set by the switch edges
+
+The held difference at the strobe was 1.023 to 1.045 times the input over the sign-off corners
+and crossings (`backend_th.sp` on commit 1ade28b, schematic). The hold nodes of the th_step deck
+at ss, written out in a copy of its run, gave 1.024 at 0.2 ns after track fell and 1.021 at the
+strobe (extracted slice). The residue of the switch charge grows with the input. Three causes
+were found in runs of `backend_th.sp`, or of a copy with more input levels, with sizes edited
+in copies of the cells.
+
+The dummies sat on track and track_b, so a pfet dummy turned on as its switch opened, and the
+part of its charge that came before the switch was off was drawn from the source through the
+switch. The gain followed the skew between the two edges, 1.023 at ss with track_b 12 ps early
+and 1.045 at ff with track_b 27 ps late. Each dummy now has its own inverter in lace_th, from
+track_b for the pfet dummies and from track for the nfet dummies, so it turns on one inverter
+delay after both switches have opened. With the pfet dummies at 30 um this left the gain at
+1.022 at ss and 1.030 at ff. Track drivers of 2/4 and 3/6 um, which put the skew 15 ps apart,
+then gave gains within 0.0007 of each other at tt, ss and ff.
+
+The dummies then took back too little. The gain fell by 0.0037 for each um of pfet dummy at ss
+(1.012, 1.001 and 0.990 at 34, 37 and 40 um), so the switch leaves about 0.6 of its
+signal-dependent charge on the hold node, not half. The nfet pair contributes almost nothing.
+Without the nfet switches and dummies the gain was the same to 0.001 at four corners, and nfet
+dummies of 8 um in place of 5 um moved it by 0.0015.
+
+The first attempt, 35.5 um pfet dummies with the former track_b driver, gave 0.989 at
+fast_hot_low and 1.011 at fast_cold_high, and met 1 +- 0.01 at the other seven settings. The
+spread follows the rising edge of track_b against the switch's own conduction. A slower edge
+returns more of the channel charge to the source, and a track_b driver of half the width
+lowered the gain by 0.017 at ff and 0.025 at fast_hot_low. The body bias moved it by 0.004
+(pfet bodies on a fixed 1.98 V at fast_hot_low). Over ss, ff, fast_hot_low and fast_cold_high,
+a driver of 32/64 um cut the spread from 0.023 to 0.015, and 48/96 um only to 0.014. The second
+attempt kept 32 um for the nfet and 72 um at l 0.18 for the pfet, with 37 um dummies, and gave
+0.993 to 1.008 at every corner and crossing at 100 and 150 MS/s (`backend_th.sp` on commit
+cde4947). The section lace_th of the notes "Comparator, clock generator and track-and-hold"
+gives the figures.
+
+Two side effects were mended on the way. Without the pfet dummies the track line carries about
+70 fF, and the former 8/16 um track driver let track fall 46 ps before track_b rose at ff. The
+track driver is now 2/4 um, the pass gate 4/8 um and the split inverter 10/20 um, which gives
+-14 to 7 ps at every corner and crossing in `backend_th.sp`. A 64 um track_b pfet at l 0.15
+raised the standby current at ff from 7.51 uA (CI run of commit aaf5e9c) to 8.91 uA (standby
+bench, extracted slice), because that device is off in standby and leaks 44 nA/um at ff. At
+l 0.18 it leaks 0.15 nA/um with 89% of the drive, so 72 um at l 0.18 replaced it, and the
+standby bench at ff then read 6.19 uA.
