@@ -24,9 +24,16 @@ xm3 outp inn tail2 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=2 m=4 ad=3.48 a
 xm4 outn refn tail2 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=2 m=4 ad=3.48 as=3.48 pd=25.16 ps=25.16
 xm5 tail1 vbn vss vss sky130_fd_pr__nfet_01v8 w=17.5 l=3 nf=2 m=4 ad=5.075 as=5.075 pd=36.16 ps=36.16
 xm6 tail2 vbn vss vss sky130_fd_pr__nfet_01v8 w=17.5 l=3 nf=2 m=4 ad=5.075 as=5.075 pd=36.16 ps=36.16
-* 4.5 kohm, a quarter of six segments of l 11.82 with their heads
-xr1 vdd outp vss sky130_fd_pr__res_high_po_1p41 l=18.33
-xr2 vdd outn vss sky130_fd_pr__res_high_po_1p41 l=18.33
+* 4.5 kohm, a quarter of six segments of l 11.82 with their heads, split 3.0 and 1.5 kohm at the tap
+* two segments above the output, where the other side's clamp takes its gate
+xr1a vdd load_p4 vss sky130_fd_pr__res_high_po_1p41 l=11.82
+xr1b load_p4 outp vss sky130_fd_pr__res_high_po_1p41 l=5.31
+xr2a vdd load_n4 vss sky130_fd_pr__res_high_po_1p41 l=11.82
+xr2b load_n4 outn vss sky130_fd_pr__res_high_po_1p41 l=5.31
+* output clamps as in lace_preamp. without them the input devices on the high hold node went into
+* triode at full scale and the copies read a gain 0.005 above the full array's at ff and 1.62 v
+xclamp_p vdd load_p4 outn vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 nf=2 m=4 ad=1.45 as=1.45 pd=11.16 ps=11.16
+xclamp_n vdd load_n4 outp vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 nf=2 m=4 ad=1.45 as=1.45 pd=11.16 ps=11.16
 xgate_p vss outp vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 m=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xgate_n vss outn vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 m=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
 cw_outp outp vss 32f

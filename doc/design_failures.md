@@ -412,3 +412,14 @@ raised the standby current at ff from 7.51 uA (CI run of commit aaf5e9c) to 8.91
 bench, extracted slice), because that device is off in standby and leaks 44 nA/um at ff. At
 l 0.18 it leaks 0.15 nA/um with 89% of the drive, so 72 um at l 0.18 replaced it, and the
 standby bench at ff then read 6.19 uA.
+
+## Track-and-hold draws without the preamplifier clamps
+
+The scaled preamplifiers that load the track-and-hold copies of the model's draw deck had no
+output clamps, which lace_preamp gained with the step mend. At full scale their input devices
+on the high hold node then went into triode, and the copies read a gain of 0.9987 at ff and
+1.62 V against 0.9932 for the full array (draw deck of the model bench with mismatch off, and
+the model bench's nominal track-and-hold run, commit cde4947). The scaled preamplifier now has
+both clamps with m=4, and each load is split at the clamp's tap into 3.0 and 1.5 kOhm, which
+gives 0.9928. The model takes only the spread of the draws about its nominal gain, so its
+figures before this mend used the nominal gain of the full array.
