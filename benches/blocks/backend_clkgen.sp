@@ -14,6 +14,10 @@ rinp cm inp 100
 rinn cm inn 100
 xth inp inn track track_b hold_p hold_n vdd 0 lace_th
 
+* runs from the clock generator to the array edge, as in the quantizer
+cw_track track 0 15f
+cw_track_b track_b 0 15f
+
 * fifteen comparators on the strobe
 vcomp_p comp_p 0 {vdd-0.3}
 vcomp_n comp_n 0 {vdd-0.31}
