@@ -522,3 +522,29 @@ the model bench's nominal track-and-hold run, commit cde4947). The scaled preamp
 both clamps with m=4, and each load is split at the clamp's tap into 3.0 and 1.5 kOhm, which
 gives 0.9928. The model takes only the spread of the draws about its nominal gain, so its
 figures before this mend used the nominal gain of the full array.
+
+## Every DC sweep point in gmin stepping
+
+Every point of the model's DC sweeps, and the operating point of every deck, fell back to
+dynamic gmin stepping. The preamplifier deck of the model bench took 67 s at ss for 291 points,
+the draws deck 157 s. With the bias and one preamplifier tail on an 18 kOhm load, Newton from a
+start at zero did not converge within 5,000 iterations, at a relative tolerance of 1e-2 or a
+node tolerance of 1 mV, with KLU or the sparse solver. Taking out the bias's off pull-down,
+feeding vbn from a source, or shrinking the load to 1 kOhm each let it converge, and so did a
+hint on vbn near its solution. ngspice's DC sweep in the HSPICE compatibility mode that the kit
+needs starts each point from the operating point routine, so each point met the same start. The
+bias now carries `.nodeset v(vbn)=0.75`, inside the 0.69 to 0.77 V that vbn takes with en high.
+The preamplifier deck at ss then took 3.0 s without any gmin stepping, and the crossing of a
+preamplifier moved by 0.5 nV. The transient decks still step gmin once at their operating point,
+because the clock generator's `.ic` holds four latch nodes there (about 130 more iterations in
+a 1 ns run of the enable bench), and that was left.
+
+## Preamplifier draws beyond the offsets' span under the planted fault
+
+The model's preamplifier draws were cut to a sweep of +-40 mV, 7.5 sigma of their offset at ss.
+With the planted fault preamp_input_width, whose input devices have a tenth of their area, a
+draw lay beyond that span and the model bench stopped on "no zero crossing" without a figure,
+where it must give one. A draw sweep that finds no crossing now runs again across the whole fit
+window of +-145 mV. With the fault at tt the model then gave a threshold sigma of 12.38 mV and a
+DNL yield of 80.11% (`signoff sim signoff/lace.toml model --corner tt --at vdd=1.62` on a patched
+copy, schematic).
