@@ -180,7 +180,7 @@ cw_qb8 qb8 0 2.5f
 * coarse levels of 8 mV from -23 mV to +25 mV, then 2 mV levels across the first low-to-high
 * step that the coarse pass found. the offset is read on the fine pass alone, on the odd-millivolt
 * grid of a single 2 mV ramp across +-24 mV (6.5 sigma). the coarse pass stops at its first high
-* decision after the lead-in, decided at 10 ns, so a sample takes about 11 cycles in place of 24.
+* decision after the lead-in, decided at 10 ns, so a sample takes about 9 cycles in place of 24.
 * a sample whose coarse pass finds no step writes nothing, so its reading fails.
 .csparam half_vdd={vdd/2}
 .control
@@ -207,8 +207,20 @@ if found gt 0
   alterparam level_step=2m
   alterparam levels=$&fine_levels
   reset
+
+  * the fine pass also stops at its first high decision, and runs on to the clk rise after it,
+  * just before which the decision is read
   let stop = 16n + fine_levels * 10n
+  stop when v(q8) > $&half_vdd when time > 14n
   tran 0.1n $&stop 0 0.5n
+  delete all
+  let ended = time[length(time) - 1]
+  if ended lt stop - 1n
+    let next_rise = 5n + 10n * ceil((ended - 5n) / 10n) + 0.5n
+    stop when time > $&next_rise
+    resume
+    delete all
+  end
   wrdata offset.txt v(inp_source)-v(inn_source) v(clk) v(q8) v(vdd)
 else
   echo "no step from low to high decisions on the coarse levels"
