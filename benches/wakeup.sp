@@ -213,10 +213,10 @@ cw_c15p c15p 0 5f
 cw_c15n c15n 0 5f
 
 .save v(en) i(vpre1) i(vpre2) i(vpre3) i(vpre4) i(vpre5) i(vpre6) i(vpre7) i(vpre8) i(vpre9) i(vpre10) i(vpre11) i(vpre12) i(vpre13) i(vpre14) i(vpre15) i(vpre16) i(vinterp1) i(vinterp2) i(vinterp3) i(vinterp4) i(vinterp5) i(vinterp6) i(vinterp7) i(vinterp8) i(vinterp9) i(vinterp10) i(vinterp11) i(vinterp12) i(vinterp13) i(vinterp14) i(vinterp15)
-* the currents settle over hundreds of ns, so a 5 ns largest step is enough once clk stops.
+* the currents settle over hundreds of ns, so a 10 ns largest step is enough once clk stops.
 * the run ends on the 1 ns grid that linearize reads, at least 2.4 us after en rises.
 .option klu
-.tran 1n 2.8u 0 5n
+.tran 1n 2.8u 0 10n
 .control
 run
 * charge through each return, read on a 1 ns grid, so the post can average over clk periods
