@@ -11,11 +11,12 @@ vinp inp_source 0 pwl(0 1.45 15.6n 1.45 15.7n 0.95 45.6n 0.95 45.7n 1.45 75.6n 1
 vinn inn_source 0 pwl(0 0.95 15.6n 0.95 15.7n 1.45 45.6n 1.45 45.7n 0.95 75.6n 0.95 75.7n 1.41875
 + 105.6n 1.41875 105.7n 1.45 115.6n 1.45 115.7n 0.98125 145.6n 0.98125 145.7n 0.95 155.6n 0.95 155.7n 1.2)
 
-* the held nodes float, so a loose tolerance moved step_mv by 0.65 mV at tt.
-* this one agrees with a run at half the time step within 0.05 mV
+* the held nodes float, so a loose tolerance moved step_mv by 0.65 mV at tt. this one agrees with
+* a run at half the time step within 0.05 mV, and a largest step of 0.4 ns with one of 0.2 ns
+* within 0.06 mV at ss and 85 c
 .option klu reltol=3e-4
 .save v(vdd) v(xdut.track) v(xdut.strobe) v(xdut.hold_p) v(xdut.hold_n)
-.tran 0.1n 191n 0 0.2n
+.tran 0.1n 191n 0 0.4n
 .control
 run
 let half = mean(v(vdd)) / 2
