@@ -278,8 +278,8 @@ def preamp_transfer(inputs, taps, positive, negative, place, fit_range=True):
 def preamp(environment, places, seed=None):
     """Transfer of preamplifiers at the listed places of one ladder, each swept across its own crossing.
 
-    Every point of the DC sweep falls back to gmin stepping, so each preamplifier gets its own
-    input, moved by its ideal crossing, and the sweep covers only the tanh fit window. The draws
+    Each preamplifier gets its own input, moved by its ideal crossing, so that one sweep of the
+    difference serves all of them, and the sweep covers only the tanh fit window. The draws
     are swept across their offsets alone, whose V_L the model does not use, and again across the
     whole window where a crossing lies beyond that span.
     """
@@ -300,7 +300,8 @@ def preamp(environment, places, seed=None):
         folder = simulate(environment, "preamp", name, seed=seed,
                           parameters={"sweep_low": -window, "sweep_high": window, "sweep_step": step},
                           instances="\n".join(lines), vectors=vectors)
-        sweep, columns = traces.read(folder / "preamp.txt", 16 + 2 * len(places), rows=round(2 * window / step) + 1)
+        _, (sweep, *columns) = traces.read(folder / "preamp.txt", 1 + 16 + 2 * len(places),
+                                           rows=round(2 * window / step) + 1)
         taps = np.array([column[0] for column in columns[:16]])
         results = [preamp_transfer(sweep + (place - 8.5) * LSB, taps, columns[16 + 2 * n], columns[17 + 2 * n],
                                    place, fit_range=seed is None)

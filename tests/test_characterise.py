@@ -201,7 +201,9 @@ def test_preamplifiers_are_read_at_their_own_places(environment, monkeypatch):
         vectors = [np.full_like(sweep, tap) for tap in taps]
         for place in range(1, 17):
             vectors += [1.3 + difference / 2, 1.3 - difference / 2]
-        np.savetxt(folder / "preamp.txt", np.column_stack([column for vector in vectors for column in (sweep, vector)]))
+        moments = np.arange(len(sweep)) * 1e-6
+        np.savetxt(folder / "preamp.txt",
+                   np.column_stack([column for vector in [sweep] + vectors for column in (moments, vector)]))
 
     monkeypatch.setattr(characterise.spice, "run", run)
     gains, linears, offsets, commons = characterise.preamp(environment, list(range(1, 17)))
@@ -222,7 +224,9 @@ def test_preamplifier_draws_sweep_their_offsets_alone(environment, monkeypatch):
         for offset in (0.003, -0.005):
             difference = 0.9 * np.tanh(4.2 * (sweep - offset) / 0.9)
             vectors += [1.3 + difference / 2, 1.3 - difference / 2]
-        np.savetxt(folder / "preamp.txt", np.column_stack([column for vector in vectors for column in (sweep, vector)]))
+        moments = np.arange(len(sweep)) * 1e-6
+        np.savetxt(folder / "preamp.txt",
+                   np.column_stack([column for vector in [sweep] + vectors for column in (moments, vector)]))
 
     monkeypatch.setattr(characterise.spice, "run", run)
     gains, linears, offsets, commons = characterise.preamp(environment, [8, 8], seed=1130)
@@ -245,7 +249,9 @@ def test_preamplifier_draws_beyond_the_span_are_swept_again_across_the_window(en
         for offset in (0.003, -0.052):
             difference = 0.9 * np.tanh(4.2 * (sweep - offset) / 0.9)
             vectors += [1.3 + difference / 2, 1.3 - difference / 2]
-        np.savetxt(folder / "preamp.txt", np.column_stack([column for vector in vectors for column in (sweep, vector)]))
+        moments = np.arange(len(sweep)) * 1e-6
+        np.savetxt(folder / "preamp.txt",
+                   np.column_stack([column for vector in [sweep] + vectors for column in (moments, vector)]))
 
     monkeypatch.setattr(characterise.spice, "run", run)
     _, _, offsets, _ = characterise.preamp(environment, [8, 8], seed=1130)

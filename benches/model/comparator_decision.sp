@@ -5,7 +5,8 @@ vsupply vdd 0 {vdd}
 * the clock starts high so the operating point is found with the comparator in precharge
 vclk clk_source 0 pulse({vdd} 0 10n 100p 100p 4.9n 10n)
 rclk clk_source clk 50
-xclock clk en track track_b strobe vdd 0 lace_clkgen
+* the clock path without its enable logic, both gates enabled as with en high
+xclock clk vdd vdd track track_b strobe vdd 0 lace_clock_path
 
 * track-and-hold switches on the track lines, inputs at mid-scale
 vcm cm 0 1.2

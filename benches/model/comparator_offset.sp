@@ -5,7 +5,8 @@ vsupply vdd 0 {vdd}
 * the clock starts high so the operating point is found with the comparators in precharge
 vclk clk_source 0 pulse({vdd} 0 10n 100p 100p 4.9n 10n)
 rclk clk_source clk 50
-xclock clk en track track_b strobe vdd 0 lace_clkgen
+* the clock path without its enable logic, both gates enabled as with en high
+xclock clk vdd vdd track track_b strobe vdd 0 lace_clock_path
 cw_strobe strobe 0 40f
 cw_track track 0 15f
 cw_track_b track_b 0 15f

@@ -10,7 +10,8 @@ vrefn refn_source 0 0.95
 * track-and-hold in track, clk held low, loaded by sixteen preamplifiers
 vclk_track clk_track_source 0 0
 rclk_track clk_track_source clk_track 50
-xclock_track clk_track en track track_b strobe_track vdd 0 lace_clkgen
+* the clock path without its enable logic, both gates enabled as with en high
+xclock_track clk_track vdd vdd track track_b strobe_track vdd 0 lace_clock_path
 * the input source named in a noise analysis needs an ac value, or ngspice aborts the analysis
 vtrack_p track_source_p 0 dc 1.2 ac 0.5
 vtrack_n track_source_n 0 dc 1.2 ac 0.5 180
@@ -50,7 +51,8 @@ cw_track_b track_b 0 15f
 * noise is that of the ladder, bias, preamplifiers and pair alone
 vclk_hold clk_hold_source 0 {vdd}
 rclk_hold clk_hold_source clk_hold 50
-xclock_hold clk_hold en hold_track hold_track_b strobe vdd 0 lace_clkgen
+* the clock path without its enable logic, both gates enabled as with en high
+xclock_hold clk_hold vdd vdd hold_track hold_track_b strobe vdd 0 lace_clock_path
 vhold_inp hold_inp_source 0 1.2
 vhold_inn hold_inn_source 0 1.2
 rhold_inp hold_inp_source hold_inp 100

@@ -14,14 +14,22 @@ xladder refp refn tap16 tap15 tap14 tap13 tap12 tap11 tap10 tap9 tap8 tap7 tap6 
 * each preamplifier has its own input around 1.2 v through 100 ohm a side, moved by its ideal
 * threshold, so that a sweep of diff crosses every preamplifier at once
 vcm cm 0 1.2
-vdiff diff 0 0
+
+* the sweep is a transient of one step a microsecond, slow enough that no capacitor carries a
+* current that matters (crossings within 1.2 uv of a dc sweep at tt), because a dc sweep in the
+* kit's hspice mode fell back to gmin stepping at every point at tt and ff
+.param sweep_time={(sweep_high - sweep_low) / sweep_step * 1u}
+.csparam sweep_time={sweep_time}
+vdiff diff 0 pwl(0 {sweep_low} {sweep_time} {sweep_high})
 
 .include ../include/loaded_preamp.inc
 
 {{instances}}
 
+.option klu
 .control
-dc vdiff $&sweep_low $&sweep_high $&sweep_step
-wrdata preamp.txt {{vectors}}
+tran 1u $&sweep_time 0 1u
+linearize
+wrdata preamp.txt v(diff) {{vectors}}
 .endc
 .end

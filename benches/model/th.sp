@@ -1,10 +1,11 @@
-lace_th held differential and tracking through lace_clkgen, loaded by sixteen preamplifiers
+lace_th held differential and tracking through the clock path of lace_clkgen, loaded by sixteen preamplifiers
 
 vsupply vdd 0 {vdd}
 .include ../include/enable.inc
 vclk clk_source 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
 rclk clk_source clk 50
-xclock clk en track track_b strobe vdd 0 lace_clkgen
+* the clock path without its enable logic, both gates enabled as with en high
+xclock clk vdd vdd track track_b strobe vdd 0 lace_clock_path
 
 * input samples, each moved in 0.6 ns after a clk rise while the previous one is held
 {{instances}}

@@ -44,7 +44,8 @@ cw_tail2 tail2 vss 8f
 
 .subckt th_copy clk_source en inp_source inn_source hold_p hold_n level1 level2 level3 level4 vbn vdd vss
 rclk clk_source clk 50
-xclock clk en track track_b strobe vdd vss lace_clkgen
+* the clock path without its enable logic, both gates enabled as with en high
+xclock clk vdd vdd track track_b strobe vdd vss lace_clock_path
 rinp inp_source inp 100
 rinn inn_source inn 100
 xth inp inn track track_b hold_p hold_n vdd vss lace_th
