@@ -5,7 +5,6 @@ lace core decision time at 5 mV overdrive
 .include ../cells/lace_ladder.spice
 .include ../cells/lace_bias.spice
 .include ../cells/lace_clkgen.spice
-.include ../cells/lace_clock_path.spice
 .include ../cells/lace_preamp.spice
 
 * front end and clock

@@ -1,7 +1,6 @@
 """The agreement bench: the model's fifteen thresholds at tt against the transistors'."""
 
 import os
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -37,12 +36,11 @@ def main():
     if not header or not netlist:
         raise SystemExit("SIGNOFF_HEADER or SIGNOFF_NETLIST is not set: the agreement bench runs under signoff")
 
-    # the nominal block runs for the model, with no mismatch, beside the quantizer runs
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        model_run = pool.submit(characterise, folder, 0, 0)
-        measured = thresholds.transistor_thresholds(header, netlist, folder / "quantizer")
-        parameters = model_run.result()
+    # the nominal block runs for the model, with no mismatch, and the quantizer's fine windows
+    # placed around the model's thresholds
+    parameters = characterise(folder, 0, 0)
     predicted = model.thresholds(model.Instances.nominal(parameters))[0]
+    measured = thresholds.measure(header, netlist, folder / "quantizer", predicted=predicted)[0]
     largest, error = largest_difference(predicted, measured)
     print("# comparator  model (LSB)  transistors (LSB)  difference (LSB)")
     for index in range(model.COMPARATORS):

@@ -32,6 +32,13 @@ COARSE_PARTS = 2
 FINE_PARTS = 4
 JOBS = 4
 
+# fine levels around a predicted threshold, wider than around a coarse estimate
+PREDICTED_WINDOW = (-2, -1, 0, 1, 2, 3)
+
+
+class Unbracketed(traces.TraceError):
+    """A comparator that reads one level from the whole of its window."""
+
 
 def staircase(levels):
     """PWL sources holding one differential level a cycle, moved while the track-and-hold tracks."""
@@ -121,7 +128,7 @@ def bracket(levels, bits, comparator):
         raise traces.TraceError(f"comparator {comparator}: a level is read twice")
     span = f"{levels[0] * 1e3:.2f} to {levels[-1] * 1e3:.2f} mV"
     if bits.all() or not bits.any():
-        raise traces.TraceError(f"comparator {comparator}: {'high' if bits.all() else 'low'} from {span}, no threshold")
+        raise Unbracketed(f"comparator {comparator}: {'high' if bits.all() else 'low'} from {span}, no threshold")
     rise = int(np.argmax(bits))
     if not bits[rise:].all():
         raise traces.TraceError(f"comparator {comparator}: not monotonic from {span}")
@@ -162,7 +169,7 @@ def coarse_plans():
     return [[part[0]] * LEAD_IN + part for part in split(coarse_levels(), COARSE_PARTS)]
 
 
-def fine_plans(estimates):
+def fine_plans(estimates, window=WINDOW):
     """Four fine levels around each estimate, upward after a settling cycle, and one window repeated downward.
 
     The comparators are shared out in order between the parts, and the repeat closes the last part,
@@ -173,7 +180,7 @@ def fine_plans(estimates):
     windows = []
     for estimate in estimates:
         low = math.floor(round(estimate / FINE_STEP, 6)) * FINE_STEP
-        windows.append([round(low + step * FINE_STEP, 7) for step in WINDOW])
+        windows.append([round(low + step * FINE_STEP, 7) for step in window])
     groups = split([(comparator, 1, window) for comparator, window in enumerate(windows, 1)], FINE_PARTS)
     if REPEATED not in [comparator for comparator, _, _ in groups[0]]:
         raise RuntimeError(f"comparator {REPEATED} must be read in the first part")
@@ -190,28 +197,42 @@ def fine_plans(estimates):
     return plans
 
 
-def run_parts(pool, slots, header, netlist, folder, name, plans, analog=False):
-    """Runs one staircase deck for each plan side by side, and reads each once all have ended."""
+def run_parts(pool, slots, header, netlist, folder, name, plans, analog=False, body=None):
+    """Runs one staircase deck for each plan side by side, and reads each once all have ended.
+
+    The runs take the deck body of their name, or of body where it is given."""
     folders = [Path(folder) / f"{name}_{index}" for index in range(1, len(plans) + 1)]
 
     def run(text, part):
         with slots.take():
             return spice.run(text, part)
 
-    runs = [pool.submit(run, deck(BENCHES / f"{name}.sp", header, netlist, plan), part)
+    runs = [pool.submit(run, deck(BENCHES / f"{body or name}.sp", header, netlist, plan), part)
             for plan, part in zip(plans, folders)]
     for run in runs:
         run.result()
     return [samples(part / "therm.txt", plan, analog) for plan, part in zip(plans, folders)]
 
 
-def measure(header, netlist, folder, jobs=JOBS):
-    """The fifteen thresholds, and comparator REPEATED's threshold approached from above."""
+def measure(header, netlist, folder, jobs=JOBS, predicted=None):
+    """The fifteen thresholds, and comparator REPEATED's threshold approached from above.
+
+    With predicted thresholds the fine windows are first placed around them, and the coarse
+    staircase runs only if a window holds no flip."""
     for body in ("coarse.sp", "fine.sp"):
         check_definitions(netlist, BENCHES / body)
 
     slots = cores.Slots(jobs)
     with ThreadPoolExecutor(max_workers=max(COARSE_PARTS, FINE_PARTS)) as pool:
+        if predicted is not None:
+            plans = fine_plans(predicted, PREDICTED_WINDOW)
+            bits = np.concatenate(run_parts(pool, slots, header, netlist, folder, "predicted",
+                                            [levels for levels, _, _ in plans], body="fine"))
+            try:
+                return thresholds(*(np.concatenate(columns) for columns in zip(*plans)), bits)
+            except Unbracketed as error:
+                print(f"# {error}, so the coarse staircase runs", file=sys.stderr)
+
         parts = run_parts(pool, slots, header, netlist, folder, "coarse", coarse_plans(), analog=True)
         bits = np.concatenate([part_bits[LEAD_IN:] for part_bits, _ in parts])
         outputs = np.concatenate([part_outputs[LEAD_IN:] for _, part_outputs in parts])

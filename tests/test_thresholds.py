@@ -281,3 +281,48 @@ def test_command_without_environment_fails(monkeypatch, capsys):
         monkeypatch.delenv(name, raising=False)
     assert thresholds.main() == 1
     assert "not set" in capsys.readouterr().err
+
+
+def ideal_simulator(monkeypatch):
+    """Stands in for ngspice with ideal comparators at KNOWN, reading each deck's own staircase."""
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("make_thresholds", CASES / "make_thresholds.py")
+    cases = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(cases)
+    decks = {}
+
+    def run(deck, folder):
+        folder = Path(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        decks[folder.name] = deck
+        sources = {}
+        for name in ("vinp", "vinn"):
+            text = re.search(rf"^{name} \S+ 0 pwl\((.*?)\)", deck, re.S | re.M)[1].replace("\n+", " ")
+            words = text.split()
+            sources[name] = (np.array([float(word[:-1]) * 1e-9 for word in words[0::2]]),
+                             np.array([float(word) for word in words[1::2]]))
+        stop = float(re.search(r"^\.tran \S+ (\S+)n", deck, re.M)[1]) * 1e-9
+        rises = thresholds.FIRST_RISE + thresholds.PERIOD * np.arange(int(stop / thresholds.PERIOD))
+        levels = np.interp(rises, *sources["vinp"]) - np.interp(rises, *sources["vinn"])
+        np.savetxt(folder / "therm.txt", cases.table(levels, analog=folder.name.startswith("coarse")))
+    monkeypatch.setattr(thresholds.spice, "run", run)
+    return decks
+
+
+def test_predicted_windows_need_no_coarse_staircase(tmp_path, netlist, monkeypatch):
+    decks = ideal_simulator(monkeypatch)
+    predicted = [(value + (2.0 if index % 2 else -2.0)) * 1e-3 for index, value in enumerate(KNOWN)]
+    found, repeated = thresholds.measure("header.spice", netlist, tmp_path, predicted=predicted)
+    assert found == pytest.approx(EXPECTED, abs=1e-9)
+    assert repeated == pytest.approx(EXPECTED[thresholds.REPEATED - 1], abs=1e-9)
+    assert sorted(decks) == [f"predicted_{index}" for index in range(1, thresholds.FINE_PARTS + 1)]
+
+
+@pytest.mark.parametrize("miss", [-6.0, 6.0])
+def test_a_window_without_its_flip_brings_the_coarse_staircase(tmp_path, netlist, monkeypatch, miss):
+    decks = ideal_simulator(monkeypatch)
+    predicted = [value * 1e-3 for value in KNOWN]
+    predicted[10] += miss * 1e-3
+    found, _ = thresholds.measure("header.spice", netlist, tmp_path, predicted=predicted)
+    assert found == pytest.approx(EXPECTED, abs=1e-9)
+    assert {"coarse_1", "coarse_2", "fine_1", "predicted_1"} <= set(decks)
