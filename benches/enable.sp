@@ -87,23 +87,23 @@ ren en_source en 1k
 
 * kind 1 runs each stop level and order for either direction of en, with both restart delays
 * where the clear can act before clk restarts. the runs at 100 mhz and with clk stopped are
-* appended to one file and the 10 mhz run to another. a largest step of 1 ns resolves the clear,
-* which no source edge marks.
+* appended to one file and the 10 mhz run to another. a largest step of 2 ns resolves the clear,
+* which no source edge marks, and moved the standby time by 0.64 ns against 1 ns at ss and 85 c.
 .control
 set appendwrite
 alterparam kind=0
 reset
-tran 0.1n $&run_end 0 1n
+tran 0.1n $&run_end 0 2n
 wrdata edges.txt v(en) v(clk) v(strobe) v(track) v(track_b)
 foreach case 0 8 1 9 2 3 11 4 13 6 7
   alterparam kind=1
   alterparam case=$case
   reset
-  tran 0.1n $&run_end 0 1n
+  tran 0.1n $&run_end 0 2n
   wrdata edges.txt v(en) v(clk) v(strobe) v(track) v(track_b)
 end
 alterparam kind=2
 reset
-tran 0.1n $&run_end 0 1n
+tran 0.1n $&run_end 0 2n
 wrdata slow.txt v(en) v(clk) v(strobe) v(track) v(track_b)
 .endc

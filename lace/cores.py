@@ -19,8 +19,8 @@ def runnable(path=LOAD_FILE):
 
 
 class Slots:
-    """Up to most runs at once, and a second or later one only while fewer processes are runnable
-    than there are cores, so that a bench run among others in sign-off keeps to about one core."""
+    """Up to most runs at once, and a second or later one only while two cores or more are idle,
+    so that a bench run among others in sign-off keeps to about one core."""
 
     def __init__(self, most, cores=None, load=runnable):
         if most < 1:
@@ -32,7 +32,7 @@ class Slots:
         self.changed = threading.Condition()
 
     def _admits(self):
-        return self.running == 0 or (self.running < self.most and self.load() < self.cores)
+        return self.running == 0 or (self.running < self.most and self.load() <= self.cores - 2)
 
     @contextlib.contextmanager
     def take(self):

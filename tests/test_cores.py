@@ -30,8 +30,9 @@ def test_an_idle_machine_takes_up_to_most():
     assert busiest(cores.Slots(3, cores=8, load=lambda: 1), 6) == 3
 
 
-def test_a_busy_machine_takes_one_at_a_time():
-    assert busiest(cores.Slots(4, cores=8, load=lambda: 8), 5) == 1
+@pytest.mark.parametrize("load", [7, 8])
+def test_a_busy_machine_takes_one_at_a_time(load):
+    assert busiest(cores.Slots(4, cores=8, load=lambda: load), 5) == 1
 
 
 def test_the_load_is_read_at_each_admission():
