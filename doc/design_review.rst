@@ -5,7 +5,9 @@ The plan was reviewed once before design work, against the specification alone, 
 first cut on transistors was reviewed again before the core was drawn (findings 12 to 15), and
 the model, the agreement bench and the flow were reviewed as they were built (findings 16 to 22).
 The signed-off design was reviewed again when the power-down mode, the step-memory mend and
-the CI budget were planned (findings 23 to 30). Each finding below was worked through a concrete case at the worst corner. None eases a limit.
+the CI budget were planned (findings 23 to 30), and once more as built, with runs held out of
+CI, when they were hardened at their edges (findings 31 to 44). Each finding below was worked
+through a concrete case at the worst corner. None eases a limit.
 The last column names the bench, test or run that covers it. Where that run belongs to
 later work, the column says so and the part stands in ``signoff/pending``.
 
@@ -255,8 +257,8 @@ later work, the column says so and the part stands in ``signoff/pending``.
      - Waking up takes about 1.1 us, not ten cycles, because vbn carries about 22 pF of tail
        gates and the 20 uA from ibias charges it.
      - high
-     - The encoder's ready rises at the 256th rising clk edge after en rises, 2.56 us at
-       100 MS/s. The wake-up bench holds the bias with every preamplifier and interpolating
+     - The encoder's ready rises a fixed count of rising clk edges after en rises, 256 at
+       first and 320 since finding 34. The wake-up bench holds the bias with every preamplifier and interpolating
        tail as its load and raises en at four phases of clk.
      - ``wakeup`` row at every corner and both temperature ends: 1.15 us worst (ss, 85 C) in the
        CI run of commit aaf5e9c (schematic). ``logic_ready`` row in the encoder bench.
@@ -286,3 +288,128 @@ later work, the column says so and the part stands in ``signoff/pending``.
        results in the documents.
      - ``.ci/run``, which runs every configuration in ``signoff/`` and prints
        ``signoff/pending``.
+
+   * - 31
+     - The clock generator's slow preset started phases that clk did not set. With clk stopped
+       low when en rose, it raised strobe_enable while clk_b was high, so a strobe started at
+       once and ended whenever the host restarted clk. With clk stopped high it raised
+       track_enable and strobe_enable together in an unsized race, and with clk under 10 to
+       20 MHz it could act before the synchroniser.
+     - high
+     - No preset. Every change of the synchroniser is set by clk, and a transient starts from
+       the enabled state through the cell's ``.ic`` on four latch nodes. The planted fault
+       ``clear_timer_length`` shortens the clear's timer.
+     - ``enable_runts`` row on the ``enable`` bench at every corner at -40 and 85 C: 0 runt
+       pulses in the CI run of commit 1c12ea4 (schematic). The fault gave 1 runt pulse at every
+       corner and temperature in the same run.
+   * - 32
+     - With clk stopped before en fell, or at power-up with en low and clk gated, the latches
+       of the synchroniser kept their state, so strobe could stay high or the track-and-hold
+       stay in hold.
+     - high
+     - While en is low, two timers of res_high_po into pfet gates clear both stages once clk
+       has been still at either level for 60 to 81 ns, longer than a phase of a 10 MHz clk. The
+       second stage's master is cleared only once strobe_enable is low. The standby bench
+       stops clk low and then high.
+     - ``standby_entry`` row (own row, 100 ns): 89.86 ns worst (ss, 85 C), and the
+       ``standby`` row with clk stopped low and high, 6.29 and 6.36 uA at ff, in the CI run of
+       commit 1c12ea4.
+   * - 33
+     - The preset's two pfet_01v8 of w 0.42, l 20 lay outside the kit's model bins, so a deck
+       run without signoff's model-check switch stopped at ss on "Pclm is not positive".
+     - medium
+     - The longest device of the clear is a pfet_01v8 of w 12, l 6, inside its bin.
+     - The enable bench and ``backend_clkgen.sp`` run by hand at ss without that switch (only a
+       BSIM4 "Eta0 negative" warning on a minimum nfet of the bias). CI cannot show it, because
+       signoff sets the switch.
+   * - 34
+     - At 150 MS/s, 256 cycles of clk last 1.71 us, under the 2 us wake-up limit that ready is
+       meant to cover. Only the measured 1.15 us covered it.
+     - medium
+     - ready rises at the 320th rising clk edge after en rises, 2.13 us at 150 MS/s.
+     - ``logic_ready`` row, 0 failures of 1809 checks in the CI run of commit 1c12ea4 (Icarus).
+   * - 35
+     - The reducer of the slice netlist tested each capacitor against 0.1 fF before adding the
+       pieces on one net pair, and ignored which nets they joined. A coupling split into pieces
+       would go to vss: by estimate, 0.15 fF a slice from hold_p to strobe is 2.25 fF over
+       fifteen slices, about 7 mV on a hold node at the strobe edge.
+     - medium
+     - Each net pair is summed first, and no pair on a port of the cell is lumped.
+     - ``tests/test_reduce.py`` (two small pieces on one pair, and a pair on a port) and
+       ``make reduce-compare`` at ss, recorded in the CI budget document.
+   * - 36
+     - The preamplifier's clamp kept fully imbalanced input devices over vdsat only just at
+       the hot low-supply corners (-2 mV at ff, 1.62 V, 85 C, res_high_po high, 3 mV at ss,
+       1.62 V, 85 C), and the step row ran at -40 C only, with steps 62.5 mV from the nearest
+       threshold, where no code can be lost.
+     - medium
+     - Clamp followers of 10 um in place of 5 um (38 and 43 mV of margin there). The step bench
+       adds steps from full scale to -0.4375 V, +0.4375 V and 0 V, beside thresholds 1, 15 and
+       8, and its row runs at both temperature ends.
+     - ``th_step`` row at every corner at -40 and 85 C: 2.73 mV worst (ss, 85 C, full scale
+       down) in the CI run of commit 1c12ea4 (extracted slice). ``make crossings`` runs the same
+       bench at the crossings.
+   * - 37
+     - With the input at full scale, 1.62 V and 85 C, preamplifiers one to five LSB past
+       their crossing still sit under vdsat (-20 mV at ss, -40 mV at ff, res_high_po high).
+     - low
+     - None. A clamp on a load tap strong enough to hold them draws tens of nA half an LSB
+       from the crossing, and the step error there stays within 3.5 mV of the 7.8 mV limit.
+     - The ``th_step`` runs of ``make crossings`` at those two crossings.
+   * - 38
+     - The track-and-hold held the difference 1.023 to 1.045 times the input at the strobe
+       over the corners and crossings. Its dummies turned on from track and track_b while the
+       switches were still closing, so the gain followed the 26 to 34 ps skew of those edges.
+       With the references' 2%, the outer thresholds sat 0.3 to 0.4 LSB inwards, and the model
+       SNDR at ff was 23.02 dB against 23.
+     - medium
+     - Each dummy on its own inverter inside lace_th, so that it turns on after both switches
+       have opened. pfet dummies of 37 um. A track_b driver of 32/72 um, because a slower edge
+       returns more switch charge to the source. The track drivers resized for -14 to 7 ps.
+     - ``backend_th.sp`` at every corner and crossing outside CI, 0.993 to 1.008 at 100 and
+       150 MS/s (schematic). Gain error of the thresholds -2.20% at tt in the CI run of commit
+       1c12ea4, and model SNDR 24.53 dB worst (ss).
+   * - 39
+     - A track_b pfet of 64 um at l 0.15 leaks 44 nA/um at ff with en low, which took the
+       standby current at ff to 8.91 uA against 10 uA.
+     - medium
+     - 72 um at l 0.18, which leaks 0.15 nA/um with 89% of the drive.
+     - ``standby`` row at ff: 6.36 uA in the CI run of commit 1c12ea4 (extracted slice).
+   * - 40
+     - The scaled preamplifiers of the model's track-and-hold draws had no output clamps, and
+       read a gain 0.005 above the full array at ff and 1.62 V.
+     - low
+     - Clamps with m=4 and loads split at the clamp's tap.
+     - The model bench's draws; with mismatch off the draw deck gives 0.9928 against 0.9932.
+   * - 41
+     - ``backend_clkgen.sp`` carried no wiring on track and track_b and read the skew 19 to
+       23 ps later than the quantizer's load gives it (25.4 ps at tt).
+     - low
+     - 15 fF on each line, as in the quantizer.
+     - ``backend_clkgen.sp`` at tt, 4 ps, and the crossing runs.
+   * - 42
+     - A clean-clone CI run of commit 050a405 on an idle eight-core machine of this kind took
+       40.8 min and 253 ngspice CPU minutes, and ramp150 at ss 14.8 min of wall time against its
+       20-minute limit, because the model and agreement benches ran four ngspice processes
+       each beside signoff's eight. The 5-bit version needs room in the same budget.
+     - medium
+     - Cheaper decks and one fault aimed at a shorter row, as the CI budget document lists, and
+       command benches that start a further ngspice run only with two cores idle. No row,
+       corner, temperature, sample count or limit was dropped or eased.
+     - The CI run of commit 1c12ea4: 21.5 min, 129.2 ngspice CPU minutes, no ngspice run over
+       8.3 min.
+   * - 43
+     - Every point of the model's DC sweeps fell back to gmin stepping (291 of 291 at tt), so
+       the preamplifier deck took 67 to 115 s of the model bench.
+     - low
+     - An operating point hint on vbn in lace_bias, and the preamplifier sweep as a
+       quasi-static transient of one step a microsecond (crossings within 1.2 uV of the DC
+       sweep at tt).
+     - Model bench at tt and ff with the same figures to the last digit printed, and the
+       design failure notes.
+   * - 44
+     - The reducer's tests compared capacitances in farads with ``pytest.approx``, whose default
+       absolute tolerance of 1e-12 passed any value.
+     - low
+     - The tests compare in fF.
+     - ``tests/test_reduce.py``.
