@@ -33,7 +33,7 @@ FINE_PARTS = 4
 JOBS = 4
 
 # fine levels around a predicted threshold, wider than around a coarse estimate
-PREDICTED_WINDOW = (-2, -1, 0, 1, 2, 3)
+PREDICTED_WINDOW = (-2, -1, 0, 1, 2)
 
 
 class Unbracketed(traces.TraceError):

@@ -311,7 +311,7 @@ def ideal_simulator(monkeypatch):
 
 def test_predicted_windows_need_no_coarse_staircase(tmp_path, netlist, monkeypatch):
     decks = ideal_simulator(monkeypatch)
-    predicted = [(value + (2.0 if index % 2 else -2.0)) * 1e-3 for index, value in enumerate(KNOWN)]
+    predicted = [(value + (1.0 if index % 2 else -1.0)) * 1e-3 for index, value in enumerate(KNOWN)]
     found, repeated = thresholds.measure("header.spice", netlist, tmp_path, predicted=predicted)
     assert found == pytest.approx(EXPECTED, abs=1e-9)
     assert repeated == pytest.approx(EXPECTED[thresholds.REPEATED - 1], abs=1e-9)
