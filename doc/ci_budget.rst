@@ -2,31 +2,203 @@ CI budget
 =========
 
 CI runs ``signoff run`` whole on ``signoff/lace.toml`` and ``signoff/lace_core.toml``, with up
-to eight runs at once on eight cores and then the planted faults, each of which reruns its row
-at every corner. The run must end within 30 minutes on eight cores, its simulations must add
-up to at most 200 CPU minutes, and no single run may take more than 10 minutes in the whole
-run. The long benches meet this through five changes, none of which drops or eases a row,
-corner, temperature, sample count or limit.
+to eight bench runs at once on eight cores and then the planted faults, each of which reruns
+its row at every corner of that row. The run must end within 30 minutes on eight cores, its
+simulations must add up to at most 200 CPU minutes, and no single run may take more than 10
+minutes of wall time in the whole run. The 5-bit version needs room in the same budget, so
+LACE's two configurations are held to two thirds of the 253 ngspice CPU minutes recorded for a
+clean-clone CI run of commit 050a405 on an idle eight-core machine of this kind, which took
+40.8 minutes. In that run the model bench with its planted fault and the agreement bench took
+119 of the 253 minutes, the offset bench 38, the four ramp benches 45 and the wake-up bench 20,
+and ramp150 at ss took 14.8 minutes of wall time for 8.1 CPU minutes, because the command benches
+ran four ngspice processes each beside signoff's eight runs.
+
+No row, corner, temperature, sample count or limit was dropped or eased on the way. The
+changes below were made in two rounds. Each figure that they moved is given with the run that
+showed it unchanged or within the stated amount.
 
 .. list-table::
    :header-rows: 1
-   :widths: 26 74
+   :widths: 22 78
 
    * - Bench
      - Change
-   * - ramp, ramp150, power
-     - The encoder runs in d_cosim as a Verilator build, and the deck keeps ngspice's default
-       truncation tolerance (``set xtrtol=7``).
-   * - every quantizer bench
-     - The drawn slice is simulated from a reduced copy of Magic's extraction.
-   * - offset
-     - The sweep covers +-24 mV in place of +-40 mV, at the same 2 mV a cycle and on the same
-       grid, after one lead-in cycle in place of four, and the deck solves with KLU.
+   * - every command bench
+     - ``lace.cores.Slots`` starts a bench's first ngspice run at once and a further one only
+       while two cores or more are idle, read from the count of runnable processes in
+       ``/proc/loadavg``, up to four. Among signoff's eight runs a command bench therefore keeps
+       to about one core, and in the planted-fault phase it spreads over the idle ones.
    * - model
-     - The block decks run side by side, four ngspice runs at a time.
+     - The decks drive their blocks from ``lace_clock_path``, the clock generator less its
+       enable logic, with both gates enabled as with en high, which takes about 80 transistors
+       out of each of the forty track-and-hold copies. The preamplifiers are swept as a
+       quasi-static transient of one step a microsecond in place of a DC sweep, whose every point
+       fell back to gmin stepping at tt and ff. The preamplifier draws are swept across +-40 mV
+       and again across the whole window only where a crossing lies beyond it. The comparator
+       draws stop after the second ramp, at 5 mV steps across +-12.5 mV. lace_bias carries an
+       operating point hint on vbn. The model bench gave the same figures to the last digit
+       printed at tt and ff with the quasi-static sweep as with the DC sweep, and the same SNDR
+       at every corner (24.53 to 24.63 dB) in the CI runs of commits 4334919 and 1c12ea4,
+       before and after the clock path.
+   * - preamp_input_width
+     - The fault is aimed at the own row ``model_offset_sigma`` on the model bench at tt, in
+       place of ``dnl_yield`` at three corners, so it reruns one model run in place of three.
    * - agreement
-     - The coarse staircase runs in two parts and the fine windows in four, side by side, with
-       the model's nominal block runs beside the coarse parts.
+     - The fine windows, five levels of 1.25 mV, are placed around the model's nominal
+       thresholds, which the bench computes first. The coarse staircase of 12.5 mV runs only
+       if a window holds no flip, so the transistor threshold never depends on the prediction.
+   * - offset
+     - A coarse pass of 8 mV levels stops at its first high decision, and a fine pass of 2 mV
+       levels across that step stops at its own first high decision and the clk rise after it.
+       The offsets read the same as on the single 2 mV ramp, on the same odd-millivolt grid.
+   * - ramp, ramp150
+     - The ramp covers full scale, -0.5 to +0.5 V, in 160 cycles in place of -0.53 to +0.53 V in
+       170, still ten cycles a code.
+   * - decision, core_decision
+     - The samples start at 25 ns, two full-scale samples after the operating point, in place
+       of 45 ns. The decision times at ss and -40 C moved by under 0.5 ps.
+   * - wakeup
+     - clk runs only from 30 ns before en rises, and the largest step is 10 ns once clk stops.
+       Wake-up and turn-off times unchanged at ss, 85 C and ff, -40 C.
+   * - th_step
+     - Every level is held three samples, and the largest step is 0.4 ns. The step errors at
+       ss and 85 C moved by at most 0.08 mV.
+   * - enable
+     - The largest step is 2 ns, which moved the standby entry time by 0.64 ns at ss and 85 C.
+   * - bias_diode_width
+     - The fault is aimed at the ``power`` row, one run at tt, in place of six decision runs.
+   * - every quantizer bench
+     - The drawn slice is simulated from a reduced copy of Magic's extraction, the encoder runs
+       in d_cosim as a Verilator build, and the decks that hold it keep ngspice's default
+       truncation tolerance (``set xtrtol=7``). These were the first round.
+
+The CI run
+----------
+
+The CI run of ``.ci/run`` on a clean clone of commit 1c12ea4 with an empty HOME, on this
+otherwise idle eight-core machine, passed both configurations in 21.5 minutes of wall time.
+Its ngspice processes used 129.2 CPU minutes, 51% of the 253 recorded before, read by putting
+on PATH a one-line ``ngspice`` that runs the real one under GNU time. The longest single ngspice
+run took 8.3 minutes (ramp at ss), the longest model bench run 5.3 minutes (ss) and the
+agreement bench 9.7 minutes, all of whose ngspice runs went one at a time. The agreement
+bench's windows were cut from six levels to five after that run, which takes about a seventh
+off its quantizer runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 10 16 16
+
+   * - Bench
+     - Runs
+     - CPU (min)
+     - Longest run (min)
+   * - ramp
+     - 3
+     - 23.3
+     - 8.3 (ss)
+   * - ramp150
+     - 3
+     - 19.0
+     - 6.7
+   * - offset
+     - 60
+     - 15.7
+     - 0.4
+   * - model
+     - 3 (81 ngspice runs)
+     - 14.5
+     - 5.3 (bench), 0.5 (ngspice)
+   * - agreement
+     - 1 (14 ngspice runs)
+     - 9.7
+     - 9.7 (bench), 2.6 (ngspice)
+   * - th_step
+     - 6
+     - 7.4
+     - 1.3
+   * - decision
+     - 6
+     - 4.9
+     - 1.1
+   * - wakeup
+     - 24
+     - 4.8
+     - 0.3
+   * - enable
+     - 6
+     - 3.7
+     - 0.8
+   * - kickback
+     - 3
+     - 2.8
+     - 1.0
+   * - power
+     - 1
+     - 2.3
+     - 2.3
+   * - standby
+     - 3
+     - 1.3
+     - 0.5
+   * - core_decision (``lace_core.toml``)
+     - 6
+     - 3.4
+     - 0.7
+   * - faults: th_switch_phase, clear_timer_length, preamp_input_width, bias_diode_width,
+       bias_enable_polarity
+     - 6, 6, 1, 1, 3
+     - 4.5, 4.4, 3.9, 1.8, 1.4
+     - 1.0, 1.0, 1.7 (bench), 1.8, 0.5
+   * - total
+     -
+     - 129.2
+     -
+
+The same benches run one at a time before the second round, each at its slowest corner on
+commit 5e300c6 (the design of commit 050a405 with the ready count of 320) while four to seven
+other simulations shared the machine, took the CPU seconds below, which set where the work
+went. They are not comparable run for run with the CI figures above, because the load differed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 24 20
+
+   * - Bench
+     - Run
+     - CPU (s)
+   * - ramp
+     - ss
+     - 551.7
+   * - ramp150
+     - ss
+     - 472.5
+   * - model (one ngspice run at a time)
+     - ss
+     - 781
+   * - agreement
+     - tt
+     - 963.4
+   * - power
+     - tt
+     - 112.1
+   * - decision
+     - ss, -40 C
+     - 60.2
+   * - th_step
+     - ss
+     - 52.9
+   * - kickback
+     - ss
+     - 47.8
+   * - wakeup
+     - ss, 85 C, phase 0
+     - 37.1
+   * - offset, a sample
+     - tt, 85 C
+     - 36.7
+   * - standby
+     - ff
+     - 17.7
 
 Encoder cosimulation
 --------------------
@@ -144,115 +316,45 @@ form. The comparison must be run again on every change of the drawn slice.
 Offset bench
 ------------
 
-The offset bench reads one threshold on a rising ramp of 2 mV a cycle. The ramp now spans
-+-24 mV, which is 6.5 times the 3.7 mV offset sigma, and starts after one cycle, since the
-operating point settles every block at the first level. Its levels at the clk rises are odd
-millivolts, as before, so every sample reads the same value. A sample whose threshold lies
-outside the ramp prints no value and fails the run. KLU took a run from 10.2 to 7.5 s with the
-same threshold, and a 1 ns largest step in place of 0.5 ns saved 12% more and was not taken.
-Two samples at each temperature read -1.99 and 2.01 mV before and after (runs ``signoff sim -j 1
-signoff/lace.toml offset --samples 2``).
+The offset bench reads one threshold of comparator 8 on rising levels. A coarse pass steps
+8 mV a cycle from -23 mV and stops at the first decision that goes high after the lead-in (an
+ngspice ``stop when`` breakpoint). A fine pass, after an ``alterparam`` and a ``reset`` that keep
+the sample's mismatch, steps 2 mV a cycle from the last low coarse level and stops at its own
+first high decision and the clk rise after it, before which the decision is read. The span is
++-24 mV, 6.5 times the offset sigma, and a sample whose coarse pass finds no step writes no
+file, so its reading fails. Four samples at tt, -40 C (seed 7) and two at 85 C read the same
+offsets with the passes as with the single 2 mV ramp. The coarse stop took 20% off the CPU
+time of those samples, and the fine stop 6% more.
 
 Model and agreement benches
 ---------------------------
 
-``lace.characterise`` starts every block run that waits for no other at once: the ladder, the
-track-and-hold, the sixteen preamplifiers and all mismatch runs that need no common mode. The
-interpolating pairs follow the preamplifiers' common mode, and the comparators that of the
-pairs. The eight track-and-hold draw decks and the three comparator groups run side by side. A
-semaphore holds ngspice to four runs at once (``--jobs``), each on one thread. Seeds, decks and
-the order of the results are unchanged, and the model bench at ss gave the same figures to the
-last digit.
+``lace.characterise`` starts every block run that waits for no other at once, and the
+interpolating pairs and comparators follow the common mode of the stage before. The runs take
+slots from ``lace.cores.Slots``. The model decks hold ``lace_clock_path``, which
+``cells/lace_clkgen.spice`` defines beside ``lace_clkgen``, with track_enable and strobe_enable
+on vdd. The enable logic plays no part with en high, and every clock edge that the blocks see
+still comes from the cell's own buffers, delay and drivers. The comparator draws are read to
+5 mV at the comparator's input, which a preamplifier and a pair divide by about 20, so the
+step adds about 0.07 mV rms at the converter input against a threshold sigma of about 4 mV.
 
-The agreement bench runs the coarse staircase as two parts of 43 levels, each led in by two
-cycles at its first level, and the fine windows as four parts: comparators 1 to 4, 5 to 8, 9
-to 12 and 13 to 15, the last part closed by the downward repeat of comparator 1's window after
-the full-scale jump from comparator 15's. The resolution (1.25 mV fine step, about 0.02 LSB)
-and the settling check are unchanged.
-
-CPU time
---------
-
-Each figure is the user CPU time of one ``signoff sim`` of the bench at its slowest corner on
-an otherwise shared machine, before (commit a4508c4) and after this change, with one thread a
-run. The quantizer benches simulate the extracted slice, the offset and model benches the
-schematic blocks.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 22 20 14 14 30
-
-   * - Bench
-     - Run
-     - Before (s)
-     - After (s)
-     - Figure, before and after
-   * - ramp
-     - ss
-     - 706.5
-     - 131.9
-     - 0 and 0 missing codes
-   * - ramp150
-     - ss
-     - 572.9
-     - 163.1
-     - 0 and 0 missing codes
-   * - power
-     - tt
-     - 145.1
-     - 41.2
-     - 3.2009 and 3.2026 mW
-   * - decision
-     - ss, -40 C
-     - 37.5
-     - 12.8
-     - 0.9500 and 0.9486 ns, 0 and 0 wrong decisions
-   * - kickback
-     - ss
-     - 31.0
-     - 16.3
-     - 4.016 and 4.112 mV
-   * - offset
-     - tt, 1.62 V, a sample
-     - 18.8
-     - 7.8
-     - equal samples
-   * - model
-     - ss
-     - 129.3 (134 s wall)
-     - 160.2 (48 s wall)
-     - 100% DNL yield, 24.591 dB, equal figures
-   * - agreement
-     - tt
-     - 400.7 (402 s wall)
-     - 309.5 (118 s wall)
-     - 0.0141 and 0.0141 LSB
-
-The model and agreement benches take more CPU time side by side than in series, because four to
-five ngspice runs share the machine. The ramp took 137.7 s at tt and 126.3 s at ff, each with no
-missing code. The decision bench at every corner and both temperatures gave 0.3696 to 0.9486 ns
-and no wrong decision.
+The agreement bench first runs the model's nominal block runs, then places each comparator's
+fine window of five 1.25 mV levels about the model's threshold, in four parts side by side as
+before, the last closed by the downward repeat of comparator 1's window. A comparator whose
+window reads one level throughout sends the whole measurement back to the coarse staircase of
+12.5 mV and the fine windows about its estimates, as before. In the CI run of commit 1c12ea4 the
+windows held every flip, and the largest difference from the model was 0.0096 LSB.
 
 Planted faults
 --------------
 
-Each fault keeps its target. bias_diode_width and th_switch_phase rerun decision_errors, six
-decision runs each, which now take 90 and 87 s in all (``signoff run -j 1 signoff/lace.toml
---only faults``), and which found 4 wrong decisions at ss and -40 C and 2 at tt and -40 C.
-preamp_input_width reruns the model bench at each corner, side by side as above. On a copy with
-its patch, the model bench at tt gave a DNL yield of 90.16% (``signoff sim signoff/lace.toml
-model --corner tt``, 54 s), as before.
-
-Projected CI
-------------
-
-Summed from the runs above, with the slowest corner standing in for the corners that were not
-run and about 5 minutes for the flow and the core's decision runs, the simulations of a whole CI
-run come to about 55 CPU minutes alone, faults included. The same sum over the runs before comes
-to about 125 minutes. The largest shares are the model runs with the model fault (about 18
-minutes), the ramp150 runs (8), the offset samples (8) and the ramps (7). No run takes more than
-3 minutes alone, so even at three times that in a loaded run each stays inside its 10-minute
-share and the 20-minute limit of the ramps.
+preamp_input_width reruns the model bench at tt alone, through the own row
+``model_offset_sigma``, and gave 12.90 mV against 6 mV in the CI run of commit 1c12ea4.
+bias_diode_width reruns the power bench once and gave 6.97 mW against 5 mW.
+th_switch_phase reruns the decision bench at six corners and temperatures (2 wrong decisions
+at each), and clear_timer_length the enable bench at six (1 runt pulse at each). Aimed at the
+kickback row, th_switch_phase gave 9.81 mV at ff against 12 mV, so it stays on the decision
+row.
 
 Failure notes
 -------------
@@ -285,3 +387,35 @@ Reduced netlist needs an extraction that ignores it
    ``signoff extract`` on ``signoff/lace.toml`` refuses to run while the slice's ``extracted``
    file is missing. The path is therefore the entry ``slice_netlist`` of ``[vars]``, and
    ``make slice`` extracts with ``-D slice_netlist=``, which gives Magic's netlist.
+
+CI run over its budget after the hardening
+   The first clean-clone CI run of the hardened design (commit 4334919) passed every row and
+   fault but took 32.6 minutes and 203.5 ngspice CPU minutes, and ramp150 at ss took 11.7
+   minutes of wall time. The clear of the clock generator added about 35 transistors to each of
+   the forty track-and-hold copies of the model's draw decks, whose CPU time doubled. The
+   preamplifier DC sweeps still stepped gmin at every point at tt and ff. The command benches
+   started a further run whenever fewer processes were runnable than there are cores, which a
+   finishing bench often allowed, so the machine ran well over eight processes. The clock
+   path, the quasi-static sweep, the predicted fine windows, the stops of the offset bench and
+   a further run only with two cores idle brought the next run (commit 1c12ea4) to 21.5 minutes
+   and 129.2 CPU minutes.
+
+Device bypass moved the held values
+   ``.option bypass=1`` took a track-and-hold draw deck from 21.8 to 15.7 s and a 200 ns cut of
+   the ramp from 64 to 58 s, but moved the copies' offsets by up to 0.54 mV and their gains by
+   0.15%, so it was not taken.
+
+Ramp step settings
+   On a 200 ns cut of the ramp at tt a largest step of 1 ns in place of 0.5 ns saved 3%, Gear
+   integration took 50% longer, and ``xtrtol`` of 14 and 25 in place of 7 saved 12% and 25% with
+   fewer points on every edge. None was taken, because device evaluation, 75% of the run, is set
+   by the transistors of the quantizer and not by the step.
+
+Enable bench at a 5 ns largest step
+   A largest step of 5 ns saved 19% of the enable bench but moved the standby entry time at ss
+   and 85 C from 90.48 to 86.18 ns, because the clear's slow ramps were followed too coarsely.
+   2 ns moved it by 0.64 ns and was taken.
+
+Step fault aimed at kickback
+   Aimed at the kickback row, which runs three times in place of six, th_switch_phase gave at
+   most 9.81 mV (ff) against 12 mV, so it was not caught there and stays on decision_errors.
