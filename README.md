@@ -19,7 +19,9 @@ document describes the floorplan, the matching and the extracted wiring.
 Between bursts the host lowers en. The bias then turns off every preamplifier and interpolating
 tail, the clock generator holds the comparators in precharge and the track-and-hold in tracking,
 and the quantizer draws under 10 uA. After en rises, the encoder's ready output goes high once
-256 cycles of clk have given the tails time to settle.
+320 cycles of clk have given the tails time to settle, 2.13 us even at 150 MS/s. The host may
+stop clk, low or high, and restart it at any time around en, and with clk stopped the quantizer
+is in standby within 100 ns of en falling.
 
 ```
  inp, inn ─► lace_th ─► hold_p, hold_n ─► 16 x lace_preamp ─► 15 x lace_interp ─► 15 x lace_comparator ─► therm[14:0] ─► lace_encoder ─► code[3:0], ready
@@ -40,14 +42,14 @@ and the quantizer draws under 10 uA. After en rises, the encoder's ready output 
 | therm[14:0] | lace_quantizer to lace_encoder | output, input | thermometer code |
 | rst_n | lace_encoder | input | asynchronous reset, active low |
 | code[3:0] | lace_encoder | output | binary code |
-| ready | lace_encoder | output | high from the 256th rising edge of clk after en rises, low with en or rst_n low |
+| ready | lace_encoder | output | high from the 320th rising edge of clk after en rises, low with en or rst_n low |
 | vdd, vss | both | supply | 1.62 to 1.98 V and ground |
 
 The datasheet gives the timing of en, ready and clk in standby.
 
 ## Results
 
-The figures below are from the CI run of `.ci/run` on a clean clone of commit aaf5e9c with an
+The figures below are from the CI run of `.ci/run` on a clean clone of commit 1c12ea4 with an
 empty HOME, which ran `signoff run` on `signoff/lace.toml` and `signoff/lace_core.toml` at the
 sign-off corners: tt (1.8 V, 27 C), ss (1.62 V, -40 C, passives high) and ff (1.98 V, 85 C,
 passives low). The quantizer benches simulate fifteen extracted slices with the track-and-hold,
@@ -63,36 +65,43 @@ runs at the same corner, with 40 mismatch draws a block, and draws 10,000 instan
 |---|---|---|---|---|
 | codes_typical | 0 missing codes | 0 | tt | extracted slice |
 | codes_corners | 0 missing codes | 0 at each corner | tt, ss, ff | extracted slice |
-| decision_time | 2.5 ns | 0.93 ns worst (0.37 ns best) | ss at -40 C, of every corner at -40 and 85 C | extracted slice |
-| offset_sigma | 6 mV | 3.27 mV at -40 C, 3.35 mV at 85 C | tt, 1.62 V, 30 samples each | schematic |
-| kickback | 12 mV | 3.79 mV at tap 12 (3.61 at tt, 3.66 at ss) | ff | extracted slice |
-| power | 5 mW | 3.25 mW | tt, 1.8 V, 100 MS/s | extracted slice |
+| decision_time | 2.5 ns | 1.01 ns worst (0.37 ns best) | ss at 85 C, of every corner at -40 and 85 C | extracted slice |
+| offset_sigma | 6 mV | 3.55 mV at -40 C, 3.77 mV at 85 C | tt, 1.62 V, 30 samples each | schematic |
+| kickback | 12 mV | 4.63 mV at tap 11 (3.36 at tt, 3.33 at ss) | ff | extracted slice |
+| power | 5 mW | 3.31 mW | tt, 1.8 V, 100 MS/s | extracted slice |
 | dnl_yield | at least 99% | 100% at each corner | tt, ss, ff at 1.62 V | model |
-| model_agreement | 0.2 LSB | 0.038 LSB | tt | model against extracted slice |
-| logic_bench | 0 failures | 0 of 5815 checked codes | Icarus | RTL |
+| model_agreement | 0.2 LSB | 0.0096 LSB | tt | model against extracted slice |
+| logic_bench | 0 failures | 0 of 6167 checked codes | Icarus | RTL |
 | logic_reset | 0 unknown bits | 0 | Icarus | RTL |
-| flow_setup_slack | 0 ns | 0.561 ns (slow), 0.650 ns (fast) | 6.67 ns clock, 5% derate | routed encoder |
-| flow_hold_slack | 0 ns | 0.639 ns (slow), 0.160 ns (fast) | 5% derate | routed encoder |
+| flow_setup_slack | 0 ns | 0.546 ns (slow), 0.644 ns (fast) | 6.67 ns clock, 5% derate | routed encoder |
+| flow_hold_slack | 0 ns | 0.641 ns (slow), 0.161 ns (fast) | 5% derate | routed encoder |
 | flow_violations | 0 | 0 | detailed routing | routed encoder |
 | decision_errors (own row) | 0 wrong decisions | 0 | every corner at -40 and 85 C | extracted slice |
-| th_step (own row) | 7.8 mV | 1.11 mV worst (tt), 0.88 mV at ss, 0.60 mV at ff | steps of either sign, 100 MS/s | extracted slice |
+| th_step (own row) | 7.8 mV | 2.73 mV worst (ss, 85 C), 1.62 mV at tt, 0.93 mV at ff | five steps, every corner at -40 and 85 C, 100 MS/s | extracted slice |
 | wakeup (own row) | 2 us | 1.15 us worst (ss, 85 C), 0.93 us best (ff, -40 C) | every corner at -40 and 85 C, en at four phases of clk | schematic |
-| enable_runts (own row) | 0 pulses | 0 | the same runs | schematic |
-| standby (own row) | 10 uA | 7.51 uA at ff, 0.37 uA at tt, 0.29 uA at ss | every corner | extracted slice |
-| logic_ready (own row) | 0 failures | 0 of 1457 checks | Icarus | RTL |
-| core_decision_time (own row) | 2.5 ns | 0.91 ns worst (0.37 ns best) | ss at 85 C, of every corner at -40 and 85 C | extracted core |
-| sndr (stretch) | at least 23 dB | 23.02 dB worst of 100 instances (ff), 23.56 at tt, 23.77 at ss | 10 MHz full-scale sine, 1.62 V | model |
+| enable_runts (own row) | 0 pulses | 0 | enable bench, every corner at -40 and 85 C | schematic |
+| standby_entry (own row) | 100 ns | 89.9 ns worst (ss, 85 C) | enable bench, clk at 100 MHz or stopped, every corner at -40 and 85 C | schematic |
+| standby (own row) | 10 uA | 6.36 uA at ff, 0.37 uA at tt, 0.29 uA at ss | clk stopped low and high, every corner | extracted slice |
+| model_offset_sigma (own row) | 6 mV | 4.15 mV | tt, 1.62 V | model |
+| logic_ready (own row) | 0 failures | 0 of 1809 checks | Icarus | RTL |
+| core_decision_time (own row) | 2.5 ns | 0.96 ns worst (0.37 ns best) | ss at -40 C, of every corner at -40 and 85 C | extracted core |
+| sndr (stretch) | at least 23 dB | 24.53 dB worst of 100 instances (ss), 24.54 at tt, 24.63 at ff | 10 MHz full-scale sine, 1.62 V | model |
 | codes_150 (stretch) | 0 missing codes | 0 at each corner | tt, ss, ff | extracted slice |
 
 decision_errors is held by the decision bench, which moves its source to full scale of the other
 sign 0.6 ns after every clk rise and counts the samples whose decision does not belong to the
-input at the rise. th_step is the error of the first held sample after a full-scale step
-against the fourth sample of the same input, read as the strobe rises, with tracking and droop
-printed apart. The wake-up bench holds schematic blocks only (the datasheet says what it holds).
-core_decision_time is the decision time of comparator 8 in the extracted core, with the rest of
-the array as schematic preamplifiers and strobe loads. The encoder's power at 100 MS/s from the
-flow's report is 0.291 mW (typical library, 0.1 transitions a cycle on each therm input), apart
-from the quantizer's 3.25 mW.
+input at the rise. th_step is the error of the first held sample after a step against the last
+sample of the same input, read as the strobe rises, for full-scale steps of either sign and for
+steps from full scale to -0.4375 V, +0.4375 V and 0 V, beside thresholds 1, 15 and 8. The
+enable bench holds the clock generator with the bias, the track-and-hold on track and track_b and
+the strobe gates of fifteen comparators. enable_runts counts strobe and track pulses shorter
+than 90% of their width in use, and standby_entry is the time from en falling to strobe low,
+track high and track_b low. The wake-up bench holds schematic blocks only (the datasheet says
+what it holds). model_offset_sigma is the model's largest threshold sigma, held to the
+specification's offset limit. core_decision_time is the decision time of comparator 8 in the
+extracted core, with the rest of the array as schematic preamplifiers and strobe loads. The
+encoder's power at 100 MS/s from the flow's report is 0.296 mW (typical library, 0.1 transitions
+a cycle on each therm input), apart from the quantizer's 3.31 mW.
 
 `signoff run signoff/lace.toml` and `signoff run signoff/lace_core.toml` both ended SIGNOFF PASS.
 `signoff/lace_core.toml` found zero DRC errors (KLayout and Magic) and an LVS match. Every
@@ -100,11 +109,12 @@ planted fault was caught:
 
 | Fault | Slip | Caught by | Figure with the fault |
 |---|---|---|---|
-| bias_diode_width | bias diode at a tenth of its width | decision_errors | 3 to 4 wrong decisions |
-| th_switch_phase | positive pfet switch driven by track | decision_errors | 2 wrong decisions |
-| encoder_no_bubble | bubble suppression left out | logic_bench | 3769 failures |
-| bias_enable_polarity | vbn pull-down driven by en in place of its inverse | standby | 16.0 to 76.1 uA |
-| preamp_input_width | preamplifier input devices at a tenth of their width | dnl_yield (model) | 77.02 to 81.73% |
+| bias_diode_width | bias diode at a tenth of its width | power | 6.97 mW |
+| th_switch_phase | positive pfet switch driven by track | decision_errors | 2 wrong decisions at every corner and temperature |
+| encoder_no_bubble | bubble suppression left out | logic_bench | 4005 failures |
+| bias_enable_polarity | vbn pull-down driven by en in place of its inverse | standby | 15.6 to 74.8 uA |
+| preamp_input_width | preamplifier input devices at a tenth of their width | model_offset_sigma (model) | 12.90 mV |
+| clear_timer_length | the clock generator's low-level clear timer resistor at a tenth of its length | enable_runts | 1 runt pulse at every corner and temperature |
 | slice_inn_on_inp | the drawn preamplifier's inn pad on the inp bus | LVS of lace_core | hold_p has five gates too many |
 
 `signoff/pending` is empty. The datasheet gives the characteristics with their minimum, typical
@@ -139,7 +149,8 @@ Other targets:
 | `make sim-BENCH CORNER=ss` | one bench at one corner, for example `make sim-decision CORNER=ss` |
 | `make layout` | draws every cell from its Magic script in `layout/` into `build/gds` |
 | `make pictures` | renders the slice and the core from `build/gds` into `doc/` with KLayout's Python module |
-| `make crossings` | runs each block's shortest bench and the decision bench at the seven crossings, outside CI |
+| `make crossings` | runs each block's shortest bench, the decision bench and the step bench at the seven crossings, and the step bench also at ss, 1.62 V and 85 C, outside CI |
+| `make reduce-compare` | runs the step, decision, kickback and threshold-8 benches at ss with Magic's netlist of the slice and with the reduced one, outside CI |
 | `make flow` | runs the encoder through the stock OpenROAD flow and prints its slack, violations and power |
 | `make curves` | runs the ramp at tt and the model bench at each corner, and draws the datasheet's curves into `doc/` |
 | `make thresholds` | runs the agreement bench at each corner and collects the gain error and offset of the transistor thresholds |
@@ -158,40 +169,44 @@ bench moves it. The measurements that the project writes itself are in `lace/` w
 `tests/`.
 
 The CPU minutes are those of every ngspice run of a bench, summed over its corners, temperatures
-and samples, and the wall time is that of its longest single run, both in the CI run of commit
-aaf5e9c on eight cores. That run put `ngspice` on PATH behind a one-line script that ran the
-real one under GNU time, which is how the figures were read. The model and agreement benches
-run up to four ngspice processes of their own at once, so their wall time is that of the whole
-bench run.
+and samples, and the longest run is the wall time of its longest single run (of the whole bench
+run for the model and agreement benches), both in the CI run of commit 1c12ea4 on eight cores.
+That run put `ngspice` on PATH behind a one-line script that ran the real one under GNU time,
+which is how the figures were read. The model and agreement benches start a second ngspice run
+of their own only while two cores or more are idle.
 
 | Bench | Circuit | Prints | Runs | CPU min | Longest run |
 |---|---|---|---|---|---|
-| ramp | lace_quantizer and the encoder in d_cosim (Verilator), ramp from -0.53 to +0.53 V in 170 cycles at 100 MS/s | missing_codes | 3 | 14.9 | 7.1 min (ss) |
-| ramp150 | the same at 150 MS/s | missing_codes | 3 | 15.9 | 9.5 min (tt) |
-| decision | lace_quantizer, samples of +5 mV, -5 mV and full scale of both signs around threshold 8, the source moved to the next sample 0.6 ns after each clk rise | time_ns from the falling clock edge to therm7 at half supply, wrong_decisions | 6 | 3.7 | 0.9 min |
-| offset | track-and-hold, ladder, bias, clock generator, 16 preamplifiers, interpolating pairs 7 to 9, comparator 8 and the strobe gates of the other fourteen comparators, ramp of 2 mV a cycle across +-24 mV | vos_mv | 60 | 17.4 | 0.4 min |
-| kickback | lace_quantizer, full-scale steps both ways | peak_mv at each of the 16 taps | 3 | 1.6 | 0.9 min |
-| power | lace_quantizer and encoder, 2.3 MHz full-scale sine | power_mw from vdd, refp and refn, with the bias current drawn from vdd | 1 | 1.6 | 3.8 min |
-| th_step | lace_quantizer, full-scale steps of both signs 0.6 ns after a clk rise, each input held four samples | tracking_mv, droop_mv, step_mv, tau_ns | 3 | 1.7 | 0.6 min |
-| wakeup | bias, clock generator with the strobe gates of fifteen comparators, track-and-hold, sixteen preamplifiers and fifteen interpolating pairs, inputs and references at 1.2 V, en falling and rising 300 ns later at one phase of clk, clk stopped after 45 cycles | wakeup_us, off_ns, runt_pulses | 24 | 9.8 | 1.7 min |
-| standby | lace_quantizer, inputs and references at 1.2 V, en low from 22 ns and clk stopped low from 50 ns | standby_ua | 3 | 0.7 | 0.2 min |
-| model | block runs of the track-and-hold, ladder, preamplifiers, interpolating pairs, comparator and clock generator with 40 mismatch draws each, and `.noise`, then the model with 10,000 instances | dnl_yield_pct, sndr_db and the model's other figures | 3 | 37.9 | 8.3 min (ss) |
-| agreement | nominal block runs and the model's thresholds, then lace_quantizer with a coarse staircase of 12.5 mV and four levels of 1.25 mV around each threshold | threshold_error_lsb, gain_error_pct, offset_error_lsb | 1 | 12.4 | 8.3 min |
+| ramp | lace_quantizer and the encoder in d_cosim (Verilator), ramp from -0.5 to +0.5 V in 160 cycles at 100 MS/s | missing_codes | 3 | 23.3 | 8.3 min (ss) |
+| ramp150 | the same at 150 MS/s | missing_codes | 3 | 19.0 | 6.7 min |
+| decision | lace_quantizer, samples of +5 mV, -5 mV and full scale of both signs around threshold 8 from 25 ns, the source moved to the next sample 0.6 ns after each clk rise | time_ns from the falling clock edge to therm7 at half supply, wrong_decisions | 6 | 4.9 | 1.1 min |
+| offset | track-and-hold, ladder, bias, clock generator, 16 preamplifiers, interpolating pairs 7 to 9, comparator 8 and the strobe gates of the other fourteen comparators, a pass of 8 mV levels and one of 2 mV levels across its first step, within +-24 mV | vos_mv | 60 | 15.7 | 0.4 min |
+| kickback | lace_quantizer, full-scale steps both ways | peak_mv at each of the 16 taps | 3 | 2.8 | 1.0 min |
+| power | lace_quantizer and encoder, 2.3 MHz full-scale sine | power_mw from vdd, refp and refn, with the bias current drawn from vdd | 1 | 2.3 | 2.3 min |
+| th_step | lace_quantizer, full-scale steps of both signs, then steps from full scale to -0.4375 V, +0.4375 V and 0 V, each 0.6 ns after a clk rise and held three samples | tracking_mv, droop_mv and step_mv for each step, tau_ns | 6 | 7.4 | 1.3 min |
+| wakeup | bias, clock generator with the strobe gates of fifteen comparators, track-and-hold, sixteen preamplifiers and fifteen interpolating pairs, inputs and references at 1.2 V, en falling and rising 300 ns later at one phase of clk, clk running from 30 ns before en rises for eight cycles | wakeup_us, off_ns | 24 | 4.8 | 0.3 min |
+| enable | bias, clock generator with the track-and-hold on track and track_b and the strobe gates of fifteen comparators; thirteen transients: en falling at four and rising at four other phases of a 100 MHz clk, clk stopped low or high before or after en changes and restarted 50 ns or 1 us later, en falling and rising once with a 10 MHz clk | runt_pulses, standby_ns, standby_slow_ns | 6 | 3.7 | 0.8 min |
+| standby | lace_quantizer, inputs and references at 1.2 V, en low from 22 ns, clk stopped low from 50 ns and then high | standby_ua with clk low and with clk high | 3 | 1.3 | 0.5 min |
+| model | block runs of the track-and-hold, ladder, preamplifiers, interpolating pairs, comparator and the clock generator's clock path with 40 mismatch draws each, and `.noise`, then the model with 10,000 instances | dnl_yield_pct, threshold_sigma_mv, sndr_db and the model's other figures | 3 | 14.5 | 5.3 min (ss) |
+| agreement | nominal block runs and the model's thresholds, then lace_quantizer with five levels of 1.25 mV around each predicted threshold, and a coarse staircase of 12.5 mV only where a window holds no flip | threshold_error_lsb, gain_error_pct, offset_error_lsb | 1 | 9.7 | 9.7 min |
 | encoder | Icarus testbench of lace_encoder against a reference model, a reset test, and ready with en raised at six phases of clk | failures, unknown_bits, ready_failures | 1 | Icarus | seconds |
-| flow | the stock OpenROAD flow on lace_encoder, sky130hd, 6.67 ns, slow and fast libraries, 5% derate | setup_slack_ns and hold_slack_ns at each corner, route_violations, power_uw | 1 | OpenROAD | 5.0 min |
-| core_decision | lace_core as comparators 6 to 9 and preamplifier 10, with the track-and-hold, ladder, bias, clock generator, the other eleven preamplifiers and strobe loads, the decision bench's samples | time_ns of comparator 8, wrong_decisions | 6 | 2.3 | 0.5 min |
+| flow | the stock OpenROAD flow on lace_encoder, sky130hd, 6.67 ns, slow and fast libraries, 5% derate | setup_slack_ns and hold_slack_ns at each corner, route_violations, power_uw | 1 | OpenROAD | 3.0 min |
+| core_decision | lace_core as comparators 6 to 9 and preamplifier 10, with the track-and-hold, ladder, bias, clock generator, the other eleven preamplifiers and strobe loads, the decision bench's samples | time_ns of comparator 8, wrong_decisions | 6 | 3.4 | 0.7 min |
 
-The planted faults rerun their rows: preamp_input_width the model bench at three corners
-(27.0 CPU min), bias_diode_width and th_switch_phase the decision bench at six corners and
-temperatures (4.4 and 3.9 CPU min), and bias_enable_polarity the standby bench (0.6 CPU min).
+The planted faults rerun their rows: preamp_input_width the model bench at tt (3.9 CPU min),
+th_switch_phase the decision bench and clear_timer_length the enable bench at six corners and
+temperatures (4.5 and 4.4 CPU min), bias_diode_width the power bench (1.8 CPU min) and
+bias_enable_polarity the standby bench (1.4 CPU min).
 
-The whole CI run took 24.7 min on eight cores: 15.9 min for the spec check of
-`signoff/lace.toml`, 7.4 min for its faults, under a minute for `signoff/lace_core.toml`, and the
-rest for the build and the tests. Its processes used 160.6 CPU minutes, of which ngspice took
-156.0. No single ngspice run took more than 9.5 min, against the 20 min limit of a bench. The
-CPU minutes were read under full load, where a run takes about twice the CPU time that it takes
-alone on this machine (the ramp at tt: 4.7 CPU min here, 2.3 min alone). The CI budget document
-gives each bench's time alone before and after the savings that brought the run within budget.
+The whole CI run took 21.5 min on eight cores: 15.0 min for the spec check of
+`signoff/lace.toml`, 4.6 min for its faults, 1.5 min for `signoff/lace_core.toml`, and the rest
+for the build and the tests. Its processes used 135.4 CPU minutes, of which ngspice took
+129.2, which is 51% of the 253 recorded for a clean-clone run of commit 050a405 on an idle
+machine of this kind. No single run took more than 9.7 min (the agreement bench), against the
+10 minutes aimed at and the 20-minute limit of a bench, and no single ngspice run more than
+8.3 min. The agreement bench's fine windows were cut from six levels to five after that run.
+The CI budget document gives each bench's share, the changes that brought the run to it, and
+the settings that were tried and not taken.
 
 ## Source tree
 
