@@ -74,7 +74,7 @@ other and drives clk to both.
    * - ``ready``
      - lace_encoder
      - output
-     - high when the quantizer has had 256 cycles of clk to wake since en rose, low with en or
+     - high when the quantizer has had 320 cycles of clk to wake since en rose, low with en or
        rst_n low
    * - ``vdd``, ``vss``
      - both
@@ -115,10 +115,10 @@ Timing
      - rising edge of clk
      - design
    * - Track delay after the clk fall
-     - 0.86 ns at tt, 1.47 ns at ss
+     - 0.89 ns at tt, 1.52 ns at ss
      - ``benches/blocks/backend_clkgen.sp``, schematic
    * - therm valid after the clk fall, 5 mV overdrive
-     - at most 0.95 ns
+     - at most 1.01 ns
      - ``decision`` bench, extracted slice, worst corner
    * - Latency from the sampling edge to ``code``
      - two rising edges of clk
@@ -139,22 +139,27 @@ so the track-and-hold follows the input. The ladder still draws its current from
 unless the host removes the references.
 
 The bias follows en at once. The clock generator samples en on rising edges of clk through two
-flip-flops and changes state only where the clock would make the same transition in use, so no
-strobe or track pulse is shorter than in use, at any phase of en. A slow preset puts its
-flip-flops into the enabled state once en has been high for over 100 ns, which gives the clock
-generator a defined state at power-up. With clk running it only confirms the state that the
-flip-flops already hold.
+flip-flops and changes state only where clk makes the same transition in use, so no strobe or
+track pulse is shorter than in use, at any phase of en. While en is low, a clear sets the
+flip-flops to standby once clk has been still, at either level, for 60 to 81 ns. That is longer
+than a phase of a 10 MHz clk, so the clear ends only a phase that clk has already held longer
+than in use. With en high nothing but clk moves the flip-flops, and a simulation starts them in
+the enabled state.
 
-The encoder clears ready as soon as en falls and sets it again at the 256th rising edge of clk
-after en rises, which is 2.56 us at 100 MS/s. Codes taken while ready is low are not valid. The
+The host need not run clk around en. It may stop clk, low or high, at any time before or after
+en falls, and may restart it at any time before or after en rises. With clk stopped, standby
+(strobe low, track high, track_b low) is reached at most 90 ns after en falls. With clk running,
+standby takes 1.5 clk periods and the track delay, 146 ns at 10 MHz and 16 ns at 100 MHz. While
+en is low, clk must run at 10 MHz or faster, or stop, because the clear may end the last phase
+of a slower clk early. With en high, clk may stop at either level for any time, and the phase
+in progress lasts until clk moves. After power-up with en low, the clock generator is in standby
+81 ns later, or after two clk edges if clk runs.
+
+The encoder clears ready as soon as en falls and sets it again at the 320th rising edge of clk
+after en rises, which is 3.2 us at 100 MS/s and 2.13 us at 150 MS/s, so ready covers the 2 us
+wake-up limit at every rate up to 150 MS/s. Codes taken while ready is low are not valid. The
 last decisions before standby are taken while the tails turn off, and after en rises the tails
-need up to 1.15 us to settle. At 150 MS/s the 256 cycles last 1.71 us, which covers every
-wake-up time measured but not the 2 us limit.
-
-The host may stop clk, low or high, from the second rising edge of clk after en falls, and must
-run it again before en rises. With clk still when en rises, the preset would enable the clock
-generator at an arbitrary moment, and a strobe started then could be cut short when clk
-restarts.
+need up to 1.15 us to settle.
 
 In the table, the first rising edge of clk after en changes is the one that samples en. When en
 changes just before an edge, that edge may miss it and the next one counts as the first.
@@ -166,14 +171,17 @@ changes just before an edge, that edge may miss it and the next one counts as th
      - Time
      - Source
    * - Tail currents off, each return within 1% of zero
-     - at most 62 ns after en falls
+     - at most 63 ns after en falls
      - ``wakeup`` bench, schematic
-   * - Last strobe
+   * - Last strobe, clk running
      - at the clk fall before the first rising edge after en falls
      - design
-   * - Clock generator in standby, clk may stop
-     - from the second rising edge of clk after en falls
-     - design
+   * - Clock generator in standby, clk at 100 MHz or stopped
+     - at most 90 ns after en falls
+     - ``enable`` bench, schematic
+   * - Clock generator in standby, clk at 10 MHz
+     - at most 147 ns after en falls
+     - ``enable`` bench, schematic
    * - First sample after standby
      - second rising edge of clk after en rises, with its strobe at the next clk fall
      - design
@@ -184,18 +192,23 @@ changes just before an edge, that edge may miss it and the next one counts as th
      - with en, whatever clk does
      - ``lace_encoder``
    * - ready rises
-     - at the 256th rising edge of clk after en rises
+     - at the 320th rising edge of clk after en rises
      - ``lace_encoder``, ``encoder`` bench
 
-The figures below come from the CI run of commit aaf5e9c. The ``wakeup`` bench holds the
+The figures below come from the CI run of commit 1c12ea4. The ``wakeup`` bench holds the
 bias, the clock generator with the strobe gates of fifteen comparators, the track-and-hold, and
 the sixteen preamplifiers and fifteen interpolating pairs as schematics, with the inputs and
 references at 1.2 V. Each tail current is read through a 0 V source in the cell's vss and
 averaged over each clk period. en falls and rises 300 ns later at four phases of clk (0, 0.25,
-0.5 and 0.75 of a period after a rising edge), at each corner at -40 C and at 85 C. The
-``standby`` bench holds the whole quantizer with the fifteen extracted slices, lowers en at
-22 ns, stops clk low at 50 ns and reads the current into vdd from 200 to 300 ns, less the host's
-20 uA source and its 1 MOhm.
+0.5 and 0.75 of a period after a rising edge), at each corner at -40 C and at 85 C, and clk
+runs from 30 ns before en rises. The ``enable`` bench holds the bias, the clock generator with
+the track-and-hold on track and track_b and the strobe gates of fifteen comparators, in
+thirteen transients: en falling at four and rising at four other phases of a 100 MHz clk, clk
+stopped low or high before or after en changes and restarted 50 ns or 1 us later, and en falling
+and rising once with a 10 MHz clk. The ``standby`` bench holds the whole quantizer with the
+fifteen extracted slices, lowers en at 22 ns, stops clk low at 50 ns, reads the current into vdd
+from 200 to 300 ns, then raises clk once and reads it again with clk stopped high, each less the
+host's 20 uA source and its 1 MOhm.
 
 .. list-table::
    :header-rows: 1
@@ -220,26 +233,40 @@ averaged over each clk period. en falls and rises 300 ns later at four phases of
      - ``wakeup``, schematic
    * - Turn-off time, en falling to every tail return within 1% of zero, at -40 and 85 C
      - 34.5 and 52.5 ns
-     - 41.5 and 61.5 ns
-     - 30.5 and 46.5 ns
+     - 41.5 and 62.5 ns
+     - 30.5 and 45.5 ns
      -
      - ``wakeup``, schematic
-   * - Strobe or track pulses shorter than 90% of their width in use
+   * - Strobe or track pulses shorter than 90% of their width in use, at -40 and 85 C
      - 0
      - 0
      - 0
      - 0
-     - ``wakeup``, schematic
-   * - Standby current into vdd, clk stopped
-     - 0.37 uA
-     - 0.29 uA
-     - 7.51 uA
+     - ``enable``, schematic
+   * - en falling to standby, clk at 100 MHz or stopped, at -40 and 85 C
+     - 69.0 and 83.9 ns
+     - 72.8 and 89.9 ns
+     - 69.0 and 78.4 ns
+     - 100 ns
+     - ``enable``, schematic
+   * - en falling to standby, 10 MHz clk, at -40 and 85 C
+     - 145.9 and 145.9 ns
+     - 146.5 and 146.5 ns
+     - 145.6 and 145.6 ns
+     -
+     - ``enable``, schematic
+   * - Standby current into vdd, clk stopped low and high
+     - 0.37 and 0.37 uA
+     - 0.29 and 0.29 uA
+     - 6.29 and 6.36 uA
      - 10 uA
      - ``standby``, extracted slice
 
 Each wake-up and turn-off figure is the largest of the four phases, which differ by at most
 1 ns. At ff the standby current is close to the 6.7 uA estimated for the leakage of the
-minimum-length pfets that stay powered in the comparators and the clock generator.
+minimum-length pfets that stay powered in the comparators and the clock generator. The track_b
+driver's pfet is drawn at l 0.18 um for this reason, because at l 0.15 um it would leak 44 nA/um
+there.
 
 Operating conditions
 --------------------
@@ -290,7 +317,7 @@ the offset rows run at 1.62 V.
 Characteristics
 ---------------
 
-Every figure below comes from the CI run of ``.ci/run`` on a clean clone of commit aaf5e9c,
+Every figure below comes from the CI run of ``.ci/run`` on a clean clone of commit 1c12ea4,
 in which ``signoff run signoff/lace.toml`` simulated each bench at the corners named, except
 where a row names another run. The view says whether a figure is from the model, from a
 schematic run or from a run in which the fifteen slices are the extracted layout (a reduced
@@ -327,8 +354,8 @@ the figure has none.
    * - Decision time, clk fall to q, 5 mV overdrive
      - every corner at -40 and 85 C
      - 0.37 ns (ff, -40 C)
-     - 0.49 to 0.63 ns (tt)
-     - 0.93 ns (ss, -40 C)
+     - 0.50 to 0.64 ns (tt)
+     - 1.01 ns (ss, 85 C)
      - 2.5 ns
      - ``decision``, extracted slice
    * - Wrong decisions, source moved to full scale of the other sign 0.6 ns after each clk rise
@@ -340,53 +367,60 @@ the figure has none.
      - ``decision``, extracted slice
    * - Threshold offset sigma, input-referred, untrimmed
      - tt, 1.62 V, -40 and 85 C, 30 samples
-     - 3.27 mV
+     - 3.55 mV
      -
-     - 3.35 mV
+     - 3.77 mV
      - 6 mV
      - ``offset``, schematic
    * - Kickback, peak at a ladder tap
      - tt, ss, ff
-     - 3.61 mV (tt)
+     - 3.33 mV (ss)
      -
-     - 3.79 mV (ff, tap 12)
+     - 4.63 mV (ff, tap 11)
      - 12 mV
      - ``kickback``, extracted slice
    * - Power of the quantizer at 100 MS/s, from vdd, refp, refn and the bias current
      - tt, 1.8 V, 2.3 MHz full-scale sine
      -
-     - 3.25 mW
+     - 3.31 mW
      -
      - 5 mW
      - ``power``, extracted slice
    * - Power of the encoder at 100 MS/s
      - typical library at 25 C and 1.8 V, 0.1 transitions a cycle on each therm input
      -
-     - 0.291 mW
+     - 0.296 mW
      -
      -
      - ``flow``, routed encoder
    * - Threshold agreement, model against transistors
      - tt
      -
-     - 0.038 LSB
+     - 0.0096 LSB
      -
      - 0.2 LSB
      - ``agreement``, model and extracted slice
    * - Gain error of the thresholds, straight line fitted to all fifteen
      - tt, ss, ff
-     - -5.72% (ff)
-     - -4.59% (tt)
-     - -3.80% (ss)
+     - GAINMIN
+     - -2.20% (tt)
+     - GAINMAX
      -
      - ``agreement`` (tt) and ``make thresholds`` (ss, ff), extracted slice
    * - Offset of the same line
      - tt, ss, ff
-     - -0.002 LSB (tt)
-     - -0.002 LSB (tt)
-     - +0.003 LSB (ff)
+     - OFFMIN
+     - +0.001 LSB (tt)
+     - OFFMAX
      -
      - ``agreement`` (tt) and ``make thresholds`` (ss, ff), extracted slice
+   * - Gain of the track-and-hold at the strobe, input difference to held difference
+     - tt, ss, ff and the seven crossings, 100 and 150 MS/s
+     - 0.993 (fast_hot_low)
+     - 1.001 (tt)
+     - 1.008 (fast_cold_high)
+     - 1 +- 0.01
+     - ``benches/blocks/backend_th.sp``, schematic, outside CI
    * - DNL yield, every abs(DNL) at or below 0.5 LSB
      - each corner at 1.62 V, 10,000 instances
      - 100%
@@ -396,16 +430,16 @@ the figure has none.
      - ``model``, model
    * - Threshold offset sigma, largest of the fifteen
      - each corner at 1.62 V, 10,000 instances
-     - 3.95 mV (ss)
-     - 4.01 mV (tt)
-     - 4.11 mV (ff)
+     - 4.06 mV (ss)
+     - 4.15 mV (tt)
+     - 4.31 mV (ff)
      -
      - ``model``, model
    * - DNL sigma
      - each corner at 1.62 V, 10,000 instances
      - 0.068 LSB (ss)
      - 0.070 LSB (tt)
-     - 0.075 LSB (ff)
+     - 0.074 LSB (ff)
      -
      - ``model``, model
    * - Largest abs(DNL) of 10,000 instances
@@ -424,23 +458,23 @@ the figure has none.
      - ``model``, model
    * - SNDR, 10 MHz full-scale sine at 100 MS/s, lowest of 100 instances (stretch)
      - each corner at 1.62 V
-     - 23.02 dB (ff)
-     - 23.56 dB (tt)
-     - 23.77 dB (ss)
+     - 24.53 dB (ss)
+     - 24.54 dB (tt)
+     - 24.63 dB (ff)
      - 23 dB
      - ``model``, model
    * - SNDR, median of the same 100 instances
      - each corner at 1.62 V
-     - 23.45 dB (ff)
-     - 23.97 dB (tt)
-     - 24.18 dB (ss)
+     - 24.90 dB (ss)
+     - 24.94 dB (tt)
+     - 25.03 dB (ff)
      -
      - ``model``, model
    * - Input-referred noise, rms, an estimate from .noise
      - each corner at 1.62 V
      - 0.23 mV (ss)
      - 0.31 mV (tt)
-     - 0.40 mV (ff)
+     - 0.41 mV (ff)
      -
      - ``model``, model
    * - Decision time, clk fall to q, 5 mV overdrive
@@ -452,16 +486,16 @@ the figure has none.
      - ``model``, model
    * - Encoder setup slack at 150 MS/s, 5% derate
      - slow and fast library
-     - 0.561 ns (slow)
+     - 0.546 ns (slow)
      -
-     - 0.650 ns (fast)
+     - 0.644 ns (fast)
      - 0 ns
      - ``flow``, routed encoder
    * - Encoder hold slack, 5% derate
      - slow and fast library
-     - 0.160 ns (fast)
+     - 0.161 ns (fast)
      -
-     - 0.639 ns (slow)
+     - 0.641 ns (slow)
      - 0 ns
      - ``flow``, routed encoder
    * - Detailed-routing violations of the encoder
@@ -472,16 +506,19 @@ the figure has none.
      - 0
      - ``flow``, routed encoder
 
-The thresholds lie closer together than the ideal (k - 8) LSB, which is a gain error of the
-converter and not a linearity error. Two causes add up. The 10 Ohm source resistance of each
-reference drops about 2% of the ladder voltage, a little more at ff, where res_high_po is low,
-and a little less at ss. The track-and-hold holds the input difference about 3% larger than it
-tracks it, from the signal-dependent channel charge of its switches (a gain of 1.026 in the
-model's block run at tt and 1.62 V). Both scale every threshold alike, and the model carries
-both. The offset of the fitted line stays within 0.005 LSB at every corner, because the
-circuit is differential and the ladder is symmetric. The gain error at tt comes from the CI
-run, and those at ss and ff from ``make thresholds`` on the design of that commit, which runs
-the agreement bench at each corner.
+The thresholds lie about 2% closer together than the ideal (k - 8) LSB, which is a gain error
+of the converter and not a linearity error. Nearly all of it comes from the 10 Ohm source
+resistance of each reference, which drops 1.96% of the ladder voltage at tt, 1.77% at ss
+(res_high_po high) and 2.23% at ff (res_high_po low), in the ladder runs of the model bench of
+the CI run. The track-and-hold holds the input difference within 0.2% of its value at the
+strobe (gain 1.0014 in the agreement bench's track-and-hold run at tt). Its dummies turn on from their own
+inverters after both switches have opened, and the track_b edge is fast enough that the
+switches' signal-dependent channel charge splits alike at every corner. The rest is what the
+extracted quantizer adds to the blocks that the model is built from. Every threshold is scaled
+alike, and the model carries both parts. The offset of the fitted line stays within 0.005 LSB
+at every corner, because the circuit is differential and the ladder is symmetric. The figures
+at tt come from the CI run, and those at ss and ff from ``make thresholds`` on commit HEADTH,
+which runs the agreement bench at each corner.
 
 The encoder is a 60 um by 60 um block with 1587 um\ :sup:`2` of standard cells on sky130hd,
 routed by the stock OpenROAD flow. The drawn core with four slices measures 212.8 um by

@@ -18,17 +18,17 @@ A latch keeps its state while clk is still, so a stopped clock would leave the s
 
 With en high each latch has two operating points. The cell sets the enabled one as the initial condition of a transient (`.ic`), so a deck converts from the first clk edge, as the chip does once clk has run two cycles. A deck with en low from the start is cleared within its first nanosecond.
 
-The enable bench (`benches/enable.sp`) holds the clock generator with the bias, the track-and-hold on track and track_b and the strobe gates of fifteen comparators. In one deck it lowers en at four and raises it at four other phases of a 100 MHz clk, stops clk low and high before and after en changes and restarts it 50 ns or 1 us later, and runs en once with a 10 MHz clk. Its figures below are from `signoff sim` of that bench at each corner at -40 and 85 C on commit 9d846e3 (schematic), with the larger of the two temperatures given.
+The enable bench (`benches/enable.sp`) holds the clock generator with the bias, the track-and-hold on track and track_b and the strobe gates of fifteen comparators. In one deck it lowers en at four and raises it at four other phases of a 100 MHz clk, stops clk low and high before and after en changes and restarts it 50 ns or 1 us later, and runs en once with a 10 MHz clk. Its figures below are from the CI run of commit 1c12ea4 at each corner at -40 and 85 C (schematic), with the larger of the two temperatures given, except the two rows of clk stopped before en falls, which come from `signoff sim` of the bench on commit 9d846e3 with the clear node saved.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | strobe or track pulses shorter than 90% of their width in use | 0 | 0 | 0 |
-| en falling to standby, clk at 100 MHz or stopped | 86.0 ns | 90.5 ns | 78.5 ns |
+| en falling to standby, clk at 100 MHz or stopped | 83.9 ns | 89.9 ns | 78.4 ns |
 | en falling to standby, 10 MHz clk | 145.9 ns | 146.5 ns | 145.6 ns |
 | en falling with clk stopped low, to strobe low | 78.3 ns | 82.6 ns | 71.3 ns |
 | en falling with clk stopped high, to track high | 78.4 ns | 84.2 ns | 71.5 ns |
 
-The longest time to standby comes from a clk that stops high at the rising edge that takes in the fall of en, 0.7 of a period after it, because that edge starts a hold that only the clear can end. With a running clk the synchroniser takes 1.5 periods and the track delay, 146 ns at 10 MHz. At -40 C every figure of the table but the 10 MHz one lies between 61 and 73 ns. The stopped-clock figures move by up to 0.6 ns between versions of the deck that change only its other runs, because the largest step of 1 ns sets how finely the timers' slow ramps are followed. `backend_clkgen.sp` at tt gives the same strobe and track delays with the clear as with the former preset (0.183 ns and 0.887 ns) and 499 uW against 513 uW (`python3 -m lace.spice` on commit 1530963, schematic).
+The longest time to standby comes from a clk that stops high at the rising edge that takes in the fall of en, 0.7 of a period after it, because that edge starts a hold that only the clear can end. With a running clk the synchroniser takes 1.5 periods and the track delay, 146 ns at 10 MHz. At -40 C every figure of the table but the 10 MHz one lies between 61 and 73 ns. The stopped-clock figures move by up to 0.6 ns between versions of the deck that change only its other runs, and by 0.64 ns between a largest step of 1 ns and the 2 ns that the bench now takes, because the step sets how finely the timers' slow ramps are followed. `backend_clkgen.sp` at tt gave the same strobe and track delays with the clear as with the former preset (0.183 ns and 0.887 ns) and 499 uW against 513 uW (`python3 -m lace.spice` on commit 1530963, schematic), before the track drivers were resized.
 
 ## lace_th
 
@@ -60,7 +60,7 @@ Decision time runs from the falling edge of clk at 50% to q at half supply, thro
 
 In the track-and-hold deck each hold node drives the sixteen lace_preamp instances on their ladder taps, with lace_ladder and lace_bias fed from the bench sources, one interpolating pair gate and 8 fF on every preamplifier output, and 40 fF of array wiring on each hold node. The strobe carries the strobe gates of fifteen comparators, and track and track_b carry 15 fF of wiring each, as in the quantizer.
 
-Every figure in the table is from the schematic. The rows of the track delay, the track edges, the clock generator's power and lace_th were rerun on commit cde4947. backend_clkgen carries no wiring on track and track_b, so its skew reads 19 to 23 ps later than backend_th, which has the quantizer's 15 fF on each line. The corners are those of the sign-off configuration unless stated: tt is 27 C and 1.8 V, ss is -40 C and 1.62 V with the high passive corner, ff is 85 C and 1.98 V with the low passive corner.
+Every figure in the table is from the schematic. The rows of lace_th were rerun on commit cde4947, and those of backend_clkgen on commit f699070, which gives track and track_b the quantizer's 15 fF of wiring, as backend_th does. The corners are those of the sign-off configuration unless stated: tt is 27 C and 1.8 V, ss is -40 C and 1.62 V with the high passive corner, ff is 85 C and 1.98 V with the low passive corner.
 
 | Figure | Corner | Value | Deck |
 |---|---|---|---|
@@ -79,12 +79,12 @@ Every figure in the table is from the schematic. The rows of the track delay, th
 | track delay less slower 70 mV decision | tt / ss / ff | 0.37 / 0.78 / 0.21 ns | backend_comparator |
 | track delay less slower 70 mV decision | ss 85 C / ff -40 C / ff 1.62 V | 0.71 / 0.21 / 0.28 ns | backend_comparator |
 | peak differential kickback at the comparator input | tt / ss / ff | 16 / 16 / 14 mV | backend_comparator |
-| strobe delay from clk falling | tt / ss / ff | 0.19 / 0.26 / 0.15 ns | backend_clkgen |
-| strobe 20-80% rise | tt / ss / ff | 57 / 75 / 54 ps | backend_clkgen |
-| track delay from clk falling | tt / ss / ff | 0.87 / 1.49 / 0.61 ns | backend_clkgen |
-| track fall from clk rising | tt / ss / ff | 0.29 / 0.43 / 0.24 ns | backend_clkgen |
-| skew of track_b rise after track fall, no wiring on track and track_b | tt / ss / ff | 25 / 9 / 20 ps | backend_clkgen |
-| supply power of clkgen, 15 comparators and lace_th | tt / ss / ff | 0.57 / 0.42 / 0.78 mW | backend_clkgen |
+| strobe delay from clk falling | tt / ss / ff | 0.18 / 0.26 / 0.15 ns | backend_clkgen |
+| strobe 20-80% rise | tt / ss / ff | 57 / 74 / 55 ps | backend_clkgen |
+| track delay from clk falling | tt / ss / ff | 0.89 / 1.52 / 0.63 ns | backend_clkgen |
+| track fall from clk rising | tt / ss / ff | 0.32 / 0.46 / 0.26 ns | backend_clkgen |
+| skew of track_b rise after track fall | tt / ss / ff | 4 / -12 / 2 ps | backend_clkgen |
+| supply power of clkgen, 15 comparators and lace_th | tt / ss / ff | 0.57 / 0.43 / 0.76 mW | backend_clkgen |
 | time from track rising to 1 mV of a 0.95 V final value | tt / ss / ff | 2.53 / 3.74 / 2.02 ns | backend_th |
 | margin from 1 mV settling to the sampling edge | tt / ss / ff | 1.90 / 0.18 / 2.61 ns | backend_th |
 | track time constant at the low end | tt / ss / ff | 0.22 / 0.38 / 0.16 ns | backend_th |
