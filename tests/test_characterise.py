@@ -191,19 +191,23 @@ def test_a_run_that_writes_garbage_fails(environment, monkeypatch):
         characterise.preamp(environment, list(range(1, 17)))
 
 
-def test_preamplifiers_are_read_at_their_own_places(environment, monkeypatch):
+def write_preamp_sweep(folder, sweep, transfers):
+    """A preamplifier deck's output as wrdata writes it: the sweep, the sixteen taps, then each
+    preamplifier's outputs."""
     taps = 0.95 + (2 * np.arange(1, 17) - 1) / 32 * 0.5
+    vectors = [sweep] + [np.full_like(sweep, tap) for tap in taps]
+    for difference in transfers:
+        vectors += [1.3 + difference / 2, 1.3 - difference / 2]
+    moments = np.arange(len(sweep)) * 1e-6
+    folder.mkdir(parents=True, exist_ok=True)
+    np.savetxt(folder / "preamp.txt", np.column_stack([column for vector in vectors for column in (moments, vector)]))
+
+
+def test_preamplifiers_are_read_at_their_own_places(environment, monkeypatch):
     sweep = np.arange(-0.145, 0.1455, 0.001)
 
     def run(deck, folder):
-        folder.mkdir(parents=True, exist_ok=True)
-        difference = 0.9 * np.tanh(4.2 * (sweep - 0.002) / 0.9)
-        vectors = [np.full_like(sweep, tap) for tap in taps]
-        for place in range(1, 17):
-            vectors += [1.3 + difference / 2, 1.3 - difference / 2]
-        moments = np.arange(len(sweep)) * 1e-6
-        np.savetxt(folder / "preamp.txt",
-                   np.column_stack([column for vector in [sweep] + vectors for column in (moments, vector)]))
+        write_preamp_sweep(folder, sweep, [0.9 * np.tanh(4.2 * (sweep - 0.002) / 0.9)] * 16)
 
     monkeypatch.setattr(characterise.spice, "run", run)
     gains, linears, offsets, commons = characterise.preamp(environment, list(range(1, 17)))
@@ -213,20 +217,12 @@ def test_preamplifiers_are_read_at_their_own_places(environment, monkeypatch):
 
 
 def test_preamplifier_draws_sweep_their_offsets_alone(environment, monkeypatch):
-    taps = 0.95 + (2 * np.arange(1, 17) - 1) / 32 * 0.5
     sweep = np.arange(-0.04, 0.0405, 0.001)
     decks = []
 
     def run(deck, folder):
         decks.append(deck)
-        folder.mkdir(parents=True, exist_ok=True)
-        vectors = [np.full_like(sweep, tap) for tap in taps]
-        for offset in (0.003, -0.005):
-            difference = 0.9 * np.tanh(4.2 * (sweep - offset) / 0.9)
-            vectors += [1.3 + difference / 2, 1.3 - difference / 2]
-        moments = np.arange(len(sweep)) * 1e-6
-        np.savetxt(folder / "preamp.txt",
-                   np.column_stack([column for vector in [sweep] + vectors for column in (moments, vector)]))
+        write_preamp_sweep(folder, sweep, [0.9 * np.tanh(4.2 * (sweep - offset) / 0.9) for offset in (0.003, -0.005)])
 
     monkeypatch.setattr(characterise.spice, "run", run)
     gains, linears, offsets, commons = characterise.preamp(environment, [8, 8], seed=1130)
@@ -237,21 +233,13 @@ def test_preamplifier_draws_sweep_their_offsets_alone(environment, monkeypatch):
 
 
 def test_preamplifier_draws_beyond_the_span_are_swept_again_across_the_window(environment, monkeypatch):
-    taps = 0.95 + (2 * np.arange(1, 17) - 1) / 32 * 0.5
     windows = []
 
     def run(deck, folder):
         window = float(deck.split(".param sweep_high=")[1].split()[0])
         windows.append(window)
         sweep = np.arange(-window, window + 0.0005, 0.001)
-        folder.mkdir(parents=True, exist_ok=True)
-        vectors = [np.full_like(sweep, tap) for tap in taps]
-        for offset in (0.003, -0.052):
-            difference = 0.9 * np.tanh(4.2 * (sweep - offset) / 0.9)
-            vectors += [1.3 + difference / 2, 1.3 - difference / 2]
-        moments = np.arange(len(sweep)) * 1e-6
-        np.savetxt(folder / "preamp.txt",
-                   np.column_stack([column for vector in [sweep] + vectors for column in (moments, vector)]))
+        write_preamp_sweep(folder, sweep, [0.9 * np.tanh(4.2 * (sweep - offset) / 0.9) for offset in (0.003, -0.052)])
 
     monkeypatch.setattr(characterise.spice, "run", run)
     _, _, offsets, _ = characterise.preamp(environment, [8, 8], seed=1130)
