@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from lace import enable
+from tests.printed import figures
 
 VDD = 1.8
 PERIOD = 10e-9
@@ -68,15 +69,6 @@ def write(path, runs):
         blocks.append(np.column_stack([column for name in enable.SIGNALS for column in (time, waves[name])]))
     np.savetxt(path, np.vstack(blocks))
     return path
-
-
-def figures(capsys):
-    found = {}
-    for line in capsys.readouterr().out.split("\n"):
-        if " = " in line:
-            name, value = line.split(" = ")
-            found[name] = float(value)
-    return found
 
 
 @pytest.fixture(scope="module")

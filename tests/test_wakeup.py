@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from lace import wakeup
+from tests.printed import figures
 
 FALL = 100e-9
 RISE = 400e-9
@@ -30,15 +31,6 @@ def write_tails(path, constants, off_constant=10e-9, on=None, rise=RISE):
         columns += [time, charge]
     np.savetxt(path, np.column_stack(columns))
     return path
-
-
-def figures(capsys):
-    found = {}
-    for line in capsys.readouterr().out.split("\n"):
-        if " = " in line:
-            name, value = line.split(" = ")
-            found[name] = float(value)
-    return found
 
 
 def test_known_settling(tmp_path, capsys):
