@@ -275,9 +275,9 @@ with the rest of the quantizer as schematics. ``benches/threshold8.sp`` (configu
 ``sweeps/reduce.toml``) ramps the input by 0.25 mV a cycle across threshold 8 and prints the
 midpoint between the last low and the first high decision of comparator 8 and the zero
 crossing of its interpolating pair's output, read just before the strobe. The figures below
-come from ``make reduce-compare`` on commit f39b84a. The CPU seconds are the user time of each
-``signoff sim``, taken with GNU time on a machine that was running other simulations at the
-same time.
+come from ``make reduce-compare`` on the design of commit 1c12ea4. The CPU seconds are the user
+time of each ``signoff sim``, taken with GNU time on a machine that was running other
+simulations at the same time.
 
 .. list-table::
    :header-rows: 1
@@ -288,30 +288,32 @@ same time.
      - Reduced
      - CPU (s), Magic's / reduced
    * - ``th_step`` step_mv at -40 C, full scale down and up, then to -0.4375, +0.4375 and 0 V
-     - 1.130, 1.657, 2.216, 2.527, 2.271
-     - 1.061, 1.560, 2.186, 2.495, 2.267
-     - 162.9 / 117.1
+     - 1.061, 1.512, 2.095, 2.366, 2.124
+     - 0.992, 1.425, 2.049, 2.366, 2.114
+     - 120.3 / 87.0
    * - ``decision`` time_ns at -40 C, rising and falling q
-     - 0.9524, 0.7862
-     - 0.9488, 0.7824
-     - 88.4 / 60.8
+     - 0.9763, 0.7838
+     - 0.9699, 0.7809
+     - 63.1 / 37.4
    * - ``kickback`` peak_mv, worst tap (12)
-     - 3.684
-     - 3.686
-     - 83.3 / 55.5
+     - 3.324
+     - 3.327
+     - 88.2 / 40.3
    * - ``threshold8`` threshold8_mv and crossing8_mv at -40 C
-     - -0.125, -0.0127
-     - -0.125, -0.0125
-     - 143.3 / 103.6
+     - -0.125, -0.0039
+     - -0.125, -0.0035
+     - 148.9 / 76.8
 
-The reduced netlist moves the step error by at most 0.10 mV (the full-scale step up), against
-the 7.8 mV limit, the decision time by under 4 ps and the kickback by 0.1%. Both place
-threshold 8 in the same 0.25 mV step, and the pair output crosses zero 0.15 uV apart. Each run
-takes 28 to 33% less CPU time with the reduced netlist. Joined parts are one known cause of
-the differences. The kit's model gives one device of two fingers 0.43% more drain current and
-0.23% more gm than two separate one-finger devices at the same bias (nfet_01v8_lvt, w 6 um a
-finger, l 0.5 um, 1.1 V gate, ss, -40 C), and the schematics model these devices in the joined
-form. The comparison must be run again on every change of the drawn slice.
+The reduced netlist moves the step error by at most 0.09 mV (the full-scale step up), against
+the 7.8 mV limit, the decision time by under 7 ps and the kickback by 0.1%. Both place
+threshold 8 in the same 0.25 mV step, and the pair output crosses zero 0.4 uV apart. Each run
+takes 28 to 54% less CPU time with the reduced netlist. The same comparison on the design of
+commit f39b84a, before the track-and-hold's mend, gave at most 0.10 mV, 4 ps and 0.1%. Joined
+parts are one known cause of the differences. The kit's model gives one device of two fingers
+0.43% more drain current and 0.23% more gm than two separate one-finger devices at the same
+bias (nfet_01v8_lvt, w 6 um a finger, l 0.5 um, 1.1 V gate, ss, -40 C), and the schematics
+model these devices in the joined form. The comparison must be run again on every change of
+the drawn slice.
 
 Offset bench
 ------------
