@@ -4,17 +4,18 @@ Crossings
 The sign-off corners pair slow devices with the cold end, the low supply and high passives,
 and fast devices with the hot end, the high supply and low passives. The crossings below
 take the other combinations that the supply range (1.62 to 1.98 V) and the temperature range
-(-40 to 85 C) allow. Each block's shortest testbench and the decision bench of the whole
-quantizer were run once at each crossing, outside CI. The block figures are from the
-schematic (transistor netlists with junction areas and estimated wire loads). The decision
-figures are from the whole quantizer with the extracted slice.
+(-40 to 85 C) allow. Each block's shortest testbench and the decision and step benches of the
+whole quantizer were run once at each crossing, outside CI, and the step bench also at ss,
+1.62 V and 85 C. The block figures are from the schematic (transistor netlists with junction
+areas and estimated wire loads). The decision and step figures are from the whole quantizer
+with the extracted slice.
 
 ``make crossings`` runs them all. It fails if any run fails or if the decision bench misses
 one of its rows. Its rules are in ``sweeps/crossings.mk`` and its logs are written to
 ``build/crossings``. The block decks are run as ``python3 -m lace.spice
-benches/blocks/DECK.sp`` with the arguments below. The decision bench is run after every
-block deck as ``signoff sim CONFIG decision`` with the configuration and settings below,
-which simulates the extracted slice.
+benches/blocks/DECK.sp`` with the arguments below. The decision and step benches are run after
+every block deck as ``signoff sim CONFIG decision`` and ``signoff sim CONFIG th_step`` with the
+configuration and settings below, which simulate the extracted slice.
 ``sweeps/crossings.toml`` includes ``signoff/lace.toml`` and adds the two corners whose
 passives no sign-off corner has (``ss_res_low`` and ``ff_res_high``). Both ``lace.spice``
 and signoff set the kit's capacitor corner together with the resistor corner
@@ -70,32 +71,73 @@ rising and the falling decision.
      - Wrong decisions
      - Result
    * - slow_cold
-     - 0.74, 0.93
+     - 0.78, 0.97
      - 0
      - pass
    * - fast_hot_low
-     - 0.54, 0.65
+     - 0.55, 0.65
      - 0
      - pass
    * - fast_hot_low_res_high
-     - 0.54, 0.69
+     - 0.54, 0.70
      - 0
      - pass
    * - fast_cold_high
-     - 0.37, 0.45
+     - 0.37, 0.46
      - 0
      - pass
    * - slow_hot_high
-     - 0.51, 0.66
+     - 0.53, 0.66
      - 0
      - pass
    * - slow_passives_low
-     - 0.71, 0.92
+     - 0.72, 0.92
      - 0
      - pass
    * - fast_passives_high
-     - 0.40, 0.51
+     - 0.41, 0.51
      - 0
+     - pass
+
+Step error
+----------
+
+Deck ``benches/th_step.sp`` on ``lace_quantizer`` with fifteen extracted slices. Its row is the
+project's th_step (at most 7.8 mV between the first held sample after a step and the last
+sample of the same input, read as the strobe rises). The five figures are, in order, the
+full-scale steps down and up and the steps from full scale to -0.4375 V, +0.4375 V and 0 V.
+slow_hot_low is ss at 1.62 V and 85 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 50 20
+
+   * - Crossing
+     - Step error (mV)
+     - Result
+   * - slow_cold
+     - 0.99, 1.42, 2.05, 2.37, 2.11
+     - pass
+   * - slow_hot_low
+     - 2.73, 1.74, 0.39, 0.34, 2.41
+     - pass
+   * - fast_hot_low
+     - 0.05, 0.17, 0.82, 0.74, 0.80
+     - pass
+   * - fast_hot_low_res_high
+     - 3.42, 2.54, 0.92, 0.41, 1.59
+     - pass
+   * - fast_cold_high
+     - 0.74, 0.63, 0.80, 0.76, 0.55
+     - pass
+   * - slow_hot_high
+     - 2.30, 2.21, 2.47, 2.45, 1.94
+     - pass
+   * - slow_passives_low
+     - 2.25, 2.15, 2.14, 2.08, 1.14
+     - pass
+   * - fast_passives_high
+     - 1.54, 1.38, 1.64, 1.63, 1.40
      - pass
 
 lace_ladder
@@ -153,78 +195,87 @@ interpolating pair gate and 8 fF on every preamplifier output, and 40 fF of arra
 The budgets are a track time constant of 0.55 ns at the low end of the input, a hold node
 within 1 mV of its final value before the sampling edge (settle margin at or above 0), the
 first held sample after a full-scale step within 1 mV of the settled one in this deck (the
-whole quantizer's th_step row allows 7.8 mV), and a differential gain within a few percent
-of 1. The first-sample error is given on hold_p and differentially.
+whole quantizer's th_step row allows 7.8 mV), a differential gain at the strobe within
+1 +- 0.01 at 100 and 150 MS/s, and track_b rising within 25 ps of the fall of track with the
+quantizer's 15 fF on each line. The first-sample error is given on hold_p and differentially.
 A negative margin means that the hold node reached 1 mV only in the following tracking
 phase. These figures are from the schematic.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 9 11 13 13 9 25
+   :widths: 17 8 10 11 11 13 8 22
 
    * - Crossing
      - Tau (ns)
      - Settle margin (ns)
      - First-sample error, hold_p (mV)
      - First-sample error, differential (mV)
-     - Gain
+     - Gain, 100 / 150 MS/s
+     - Skew (ps)
      - Result
    * - slow_cold
      - 0.37
      - 0.17
-     - 2.78
-     - -0.83
-     - 1.024
+     - 3.52
+     - -0.13
+     - 1.001 / 1.001
+     - -14
      - pass
    * - fast_hot_low
-     - 0.21
-     - 2.11
-     - 0.47
-     - -0.22
-     - 1.042
+     - 0.22
+     - 2.01
+     - 0.77
+     - -0.10
+     - 0.992 / 0.992
+     - 7
      - pass
    * - fast_hot_low_res_high
-     - 0.23
-     - 1.29
-     - 1.57
-     - -2.73
-     - 1.034
+     - 0.24
+     - 1.13
+     - 2.21
+     - -2.21
+     - 0.996 / 0.997
+     - 7
      - first sample over 1 mV
    * - fast_cold_high
-     - 0.13
-     - 2.78
-     - 0.30
-     - 0.17
-     - 1.047
+     - 0.14
+     - 2.76
+     - 0.53
+     - 0.28
+     - 1.008 / 1.008
+     - -6
      - pass
    * - slow_hot_high
-     - 0.20
-     - 1.53
-     - 1.84
-     - 0.85
-     - 1.030
-     - pass
+     - 0.21
+     - 1.47
+     - 2.51
+     - 1.15
+     - 0.997 / 0.997
+     - -3
+     - first sample over 1 mV
    * - slow_passives_low
-     - 0.33
-     - 1.29
-     - 0.81
-     - 0.69
-     - 1.025
+     - 0.34
+     - 1.20
+     - 1.21
+     - 0.91
+     - 0.999 / 0.999
+     - -14
      - pass
    * - fast_passives_high
-     - 0.16
-     - 2.05
-     - 1.34
-     - 0.48
-     - 1.043
+     - 0.17
+     - 2.02
+     - 1.88
+     - 0.70
+     - 1.001 / 1.001
+     - 1
      - pass
 
 lace_clkgen
 -----------
 
-Deck ``benches/blocks/backend_clkgen.sp``. The track delay from the falling clk edge must be
-at most 1.6 ns, which leaves 3.4 ns of tracking at 100 MS/s, and track_b must rise within
-25 ps of the fall of track. The track delay follows the cap_mim_m3_1 corner of its delay
+Deck ``benches/blocks/backend_clkgen.sp``, with 15 fF of wiring on track and track_b. The track
+delay from the falling clk edge must be at most 1.6 ns, which leaves 3.4 ns of tracking at
+100 MS/s, and track_b must rise within 25 ps of the fall of track. The track delay follows the cap_mim_m3_1 corner of its delay
 capacitors as well as the devices.
 
 .. list-table::
@@ -238,39 +289,39 @@ capacitors as well as the devices.
      - Result
    * - slow_cold
      - 0.26
-     - 1.50
-     - -6
+     - 1.52
+     - -12
      - pass
    * - fast_hot_low
      - 0.19
-     - 0.83
-     - 26
-     - skew over
+     - 0.82
+     - 8
+     - pass
    * - fast_hot_low_res_high
      - 0.19
-     - 0.97
-     - 27
-     - skew over
+     - 0.96
+     - 8
+     - pass
    * - fast_cold_high
      - 0.14
      - 0.59
-     - 28
-     - skew over
+     - -5
+     - pass
    * - slow_hot_high
      - 0.18
-     - 1.02
-     - 28
-     - skew over
+     - 1.03
+     - -2
+     - pass
    * - slow_passives_low
      - 0.26
-     - 1.26
-     - -6
+     - 1.28
+     - -13
      - pass
    * - fast_passives_high
      - 0.15
      - 0.73
-     - 34
-     - skew over
+     - 2
+     - pass
 
 lace_comparator
 ---------------
@@ -298,44 +349,44 @@ figures are from the schematic.
    * - slow_cold
      - 0.80
      - 0.71
-     - 0.79
-     - 14.3
+     - 0.78
+     - 14.4
      - pass
    * - fast_hot_low
      - 0.55
      - 0.51
-     - 0.32
+     - 0.28
      - 14.3
      - pass
    * - fast_hot_low_res_high
      - 0.55
      - 0.51
-     - 0.46
+     - 0.43
      - 14.2
      - pass
    * - fast_cold_high
      - 0.39
      - 0.37
-     - 0.22
-     - 12.7
+     - 0.21
+     - 12.6
      - pass
    * - slow_hot_high
-     - 0.53
+     - 0.54
      - 0.50
-     - 0.52
+     - 0.50
      - 14.9
      - pass
    * - slow_passives_low
      - 0.80
      - 0.71
-     - 0.55
+     - 0.54
      - 14.4
      - pass
    * - fast_passives_high
      - 0.43
      - 0.40
-     - 0.34
-     - 13.9
+     - 0.32
+     - 14.0
      - pass
 
 lace_bias, lace_preamp and lace_interp
@@ -346,12 +397,13 @@ The budgets are a preamplifier gain of 3.2 to 5.2, an interpolating gain of 4 to
 constants of 0.65 ns and 0.4 ns, a tail margin of at least 50 mV above saturation with an
 input at 0.95 V, and at least 0.15 V from drain to source on the input devices of
 preamplifiers 1 and 16 at their own thresholds. The last rule is set at fast_hot_low_res_high.
-The full-scale margin is the least drain-source voltage above saturation of the conducting
-input devices with the input at full scale, which the output clamps keep positive.
+The full-scale margins are the least drain-source voltage above saturation of the conducting
+input devices with the input at full scale, over every preamplifier and over those whose other
+side carries under 1% of the two tails, which the output clamps keep positive.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 9 9 9 9 10 10 10 14
+   :widths: 17 8 8 8 8 9 9 10 10 13
 
    * - Crossing
      - Preamp gain
@@ -360,79 +412,89 @@ input devices with the input at full scale, which the output clamps keep positiv
      - Interp tau (ns)
      - Tail margin (mV)
      - Input vds (mV)
-     - Full-scale margin (mV)
+     - Full-scale margin, every preamplifier (mV)
+     - Full-scale margin, fully imbalanced (mV)
      - Result
    * - slow_cold
      - 5.01
      - 5.77
-     - 0.88
+     - 1.03
      - 0.53
      - 172
      - 399
-     - 34
+     - 53
+     - 96
      - interp gain high, taus over
    * - fast_hot_low
      - 3.38
      - 3.91
-     - 0.75
-     - 0.40
+     - 0.89
+     - 0.4
      - 213
      - 384
-     - 29
-     - interp gain low, taus over
+     - 50
+     - 67
+     - interp gain low, preamp tau over
    * - fast_hot_low_res_high
      - 4.31
-     - 5.10
-     - 1.02
+     - 5.1
+     - 1.24
      - 0.57
      - 211
      - 248
-     - -61
-     - taus over, input devices in triode at full scale
+     - -40
+     - 38
+     - taus over, partly imbalanced input devices in triode at full scale
    * - fast_cold_high
-     - 4.10
+     - 4.1
      - 4.77
-     - 0.65
+     - 0.75
      - 0.38
      - 219
      - 821
-     - 431
-     - pass
+     - 452
+     - 453
+     - preamp tau over
    * - slow_hot_high
      - 4.37
      - 5.04
-     - 1.02
+     - 1.2
      - 0.57
      - 168
      - 651
-     - 284
+     - 305
+     - 366
      - taus over
    * - slow_passives_low
      - 3.91
      - 4.43
-     - 0.67
+     - 0.78
      - 0.38
      - 174
      - 524
-     - 120
-     - taus over
+     - 139
+     - 139
+     - preamp tau over
    * - fast_passives_high
      - 4.48
      - 5.25
-     - 1.01
+     - 1.21
      - 0.57
      - 212
      - 594
-     - 261
+     - 286
+     - 360
      - taus over
 
 Misses
 ------
 
-The figures above are from ``make crossings`` on the design of commit aaf5e9c, with the
-output clamps of the preamplifiers, the 60 um track-and-hold switches and the power-down
-mode. No block stops working at any crossing, and the decision bench meets both of its rows
-at all seven. Four block budgets are missed.
+The figures above are from ``make crossings`` on the design of commit 1c12ea4, with the
+hardened clock generator, the 10 um clamps and the mended track-and-hold. No block stops
+working at any crossing, and the decision and step benches meet their rows at all seven and at
+ss, 1.62 V and 85 C. The track-and-hold's gain stays within 1 +- 0.01 (0.992 to 1.008) and the
+skew of its switch edges within 25 ps (-14 to 8 ps) at every crossing. Four block budgets are
+missed.
 
 The interpolating gain is 3.91 at fast_hot_low, below 4, and 5.77 at slow_cold, above 5.5.
 The gain is gm/ID times a fixed tail current times the res_high_po load. The load moves by
@@ -441,22 +503,15 @@ ratio of 1.48 across the crossings against the 1.375 of the budget. No choice of
 load length fits both ends while the tail current is fixed. The upper miss also stands at
 the ss sign-off corner. Both stand as open points of the front end.
 
-The preamplifier and interpolating time constants exceed 0.65 ns and 0.4 ns at six
-crossings. The clamps add their own capacitance to every preamplifier output, which took the
-preamplifier's time constant at tt from 0.69 ns to 0.83 ns. The decision bench, which carries
-both stages at every crossing, meets its rows.
+The preamplifier time constant exceeds 0.65 ns at every crossing and the interpolating one
+0.4 ns at four. The 10 um clamps add their own capacitance to every preamplifier output, which
+took the preamplifier's time constant at slow_cold from 0.88 ns to 1.03 ns. The decision and
+step benches, which carry both stages at every crossing, meet their rows, and so do the ramps
+at 100 and 150 MS/s at the sign-off corners.
 
-At fast_hot_low_res_high the conducting input devices of a preamplifier at full scale are
-61 mV under saturation, where the high resistor corner enlarges the load drop at the low
-supply, and the first held sample in the
-track-and-hold deck is then 2.74 mV from the settled one. That is above the deck's 1 mV and
-well within the 7.8 mV of the th_step row, which runs at the sign-off corners only.
-
-track_b rises 26 to 34 ps after track falls at the five crossings with fast devices or a high
-supply, against 25 ps. Doubling the pfet switches of the track-and-hold doubled the load of
-the track_b driver, which comes one inverter after the split. A larger track_b driver
-(24/48 um) loads the split inverter more and gave 45 ps at fast_passives_high, and a larger
-split inverter (6/12 um) gave 17 ps there and -37 ps at slow_cold, so the spread between the
-corners is in the two paths themselves and was not mended. Both switches open within 34 ps
-of each other, both sides of the track-and-hold alike, and the decision and step rows hold at
-every corner.
+At fast_hot_low_res_high the conducting input devices of a fully imbalanced preamplifier keep
+38 mV above saturation, but those of preamplifiers one to five LSB past their crossing are
+40 mV under it, where the high resistor corner enlarges the load drop at the low supply. The
+first held sample in the track-and-hold deck is then 2.21 mV from the settled one, and 1.15 mV
+at slow_hot_high, above the deck's 1 mV and well within the 7.8 mV of the th_step row, which
+read 3.42 and 2.47 mV there.

@@ -14,9 +14,9 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from lace import model, ramp, traces  # noqa: E402
 
-# the ramp bench's source: -0.53 V at 40 ns to +0.53 V at 1740 ns
-RAMP_START, RAMP_END = 40e-9, 1740e-9
-RAMP_LOW, RAMP_HIGH = -0.53, 0.53
+# the ramp bench's source: -0.5 V at 40 ns to +0.5 V at 1640 ns
+RAMP_START, RAMP_END = 40e-9, 1640e-9
+RAMP_LOW, RAMP_HIGH = -0.5, 0.5
 LATENCY_CYCLES = 2
 
 

@@ -402,16 +402,16 @@ the figure has none.
      - ``agreement``, model and extracted slice
    * - Gain error of the thresholds, straight line fitted to all fifteen
      - tt, ss, ff
-     - GAINMIN
+     - -2.39% (ff)
      - -2.20% (tt)
-     - GAINMAX
+     - -2.16% (ss)
      -
      - ``agreement`` (tt) and ``make thresholds`` (ss, ff), extracted slice
    * - Offset of the same line
      - tt, ss, ff
-     - OFFMIN
+     - -0.005 LSB (ss)
      - +0.001 LSB (tt)
-     - OFFMAX
+     - +0.001 LSB (ff)
      -
      - ``agreement`` (tt) and ``make thresholds`` (ss, ff), extracted slice
    * - Gain of the track-and-hold at the strobe, input difference to held difference
@@ -517,10 +517,10 @@ switches' signal-dependent channel charge splits alike at every corner. The rest
 extracted quantizer adds to the blocks that the model is built from. Every threshold is scaled
 alike, and the model carries both parts. The offset of the fitted line stays within 0.005 LSB
 at every corner, because the circuit is differential and the ladder is symmetric. The figures
-at tt come from the CI run, and those at ss and ff from ``make thresholds`` on commit HEADTH,
+at tt come from the CI run, and those at ss and ff from ``make thresholds`` on the design of commit 1c12ea4,
 which runs the agreement bench at each corner.
 
-The encoder is a 60 um by 60 um block with 1587 um\ :sup:`2` of standard cells on sky130hd,
+The encoder is a 60 um by 60 um block with 1623 um\ :sup:`2` of standard cells on sky130hd,
 routed by the stock OpenROAD flow. The drawn core with four slices measures 212.8 um by
 110.35 um, and the layout document describes its floorplan.
 
@@ -535,8 +535,8 @@ The PNG files are generated and committed with that script.
 
    Output code against the input difference at the sampling edge, from the ``ramp`` bench
    at tt with fifteen extracted slices, run by ``make curves`` on the design of commit
-   aaf5e9c. The ramp moves 6.2 mV a cycle, so each step edge is placed to within one cycle.
-   The thresholds at the ends sit about 0.3 LSB inwards, which is the gain error given
+   1c12ea4. The ramp moves 6.25 mV a cycle, so each step edge is placed to within one cycle.
+   The thresholds at the ends sit about 0.15 LSB inwards, which is the gain error given
    above.
 
 .. figure:: thresholds.png
@@ -544,7 +544,7 @@ The PNG files are generated and committed with that script.
 
    Threshold errors of the fifteen comparators (boxes span the quartiles, whiskers 0.5% to
    99.5%) and the DNL of codes 1 to 14, from the model at ss, 1.62 V and -40 C, 10,000
-   instances, run by ``make curves`` on the design of commit aaf5e9c.
+   instances, run by ``make curves`` on the design of commit 1c12ea4.
 
 .. figure:: decision.png
    :width: 70%
@@ -553,7 +553,7 @@ The PNG files are generated and committed with that script.
    the converter input, at 1.62 V. The lines are the model's law t0 + tau ln(swing / v),
    referred to the input through the front end's gain at the threshold. The points are the
    comparator runs of the model bench with the same clock generator delay added, run by
-   ``make curves`` on the design of commit aaf5e9c, two at each overdrive because q rises one gate later than it
+   ``make curves`` on the design of commit 1c12ea4, two at each overdrive because q rises one gate later than it
    falls. The law follows the slower of the two. At ss one law does not fit the whole
    range: it lies above the slower points between about 0.03 and 1 mV at the input and up
    to 100 ps below them outside that range. The transistor ``decision`` bench gives its
@@ -569,32 +569,33 @@ What was not run
 ----------------
 
 - The whole quantizer was converted on transistors only with slow ramps (``ramp`` and
-  ``ramp150``), steps (``decision``, ``kickback``) and a 2.3 MHz sine (``power``). The SNDR
-  at 10 MHz and the DNL yield come from the model alone.
+  ``ramp150``), steps (``decision``, ``kickback``, ``th_step``) and a 2.3 MHz sine (``power``).
+  The SNDR at 10 MHz and the DNL yield come from the model alone.
 - The noise figures are estimates from ``.noise`` of the held front end and of the
   comparator's input stage, because ngspice has no periodic noise analysis. No transient
   run contains device noise.
 - The offset sigma row (30 samples) runs at tt and 1.62 V only. The model runs at each
   corner at 1.62 V, with 40 draws a block.
-- The model's blocks are schematics with estimated wire loads, while the transistor benches
-  hold the extracted slice. The ``model_agreement`` row compares the two at tt. The same
-  bench run by ``make thresholds`` at ss and ff, outside CI, gave 0.010 and 0.056 LSB.
+- The model's blocks are schematics with estimated wire loads, driven by the clock
+  generator's clock path without its enable logic, while the transistor benches hold the
+  extracted slice and the whole clock generator. The ``model_agreement`` row compares the two
+  at tt. The same bench run by ``make thresholds`` at ss and ff, outside CI, gave 0.018 and
+  0.018 LSB.
 - The crossings of supply, temperature and passives (the crossings document) were run once
-  outside CI with each block's shortest bench and the decision bench, on the design of
-  commit aaf5e9c. Four block budgets are missed there, and no row.
+  outside CI with each block's shortest bench, the decision bench and the step bench, on the
+  design of commit 1c12ea4. Four block budgets are missed there, and no row.
 - The encoder's timing uses the flow's nominal RC extraction at both library corners, and
   its power comes from the flow's report with a stated input activity, not from a
   simulation of the codes.
 - The end preamplifier, the track-and-hold, the ladder, the bias and the clock generator are
-  not drawn, so their wiring is estimated in every bench.
-- The ``wakeup`` bench holds schematic blocks only, so the extracted wiring of vbn across the
-  slices is not in the wake-up figures. It stops clk after 45 cycles, ten or more after en
-  rises, and runs en at four phases of clk.
-- No bench raises en with clk stopped, and the ``standby`` bench stops clk low only.
-- The ``th_step`` row runs at the three sign-off corners. At ss and 85 C, a single run of the
-  same bench outside CI gave 3.21 mV, where preamplifiers two to five LSB from their crossing
-  still come up to 38 mV under saturation while the fully imbalanced ones stay above it.
+  not drawn, so their wiring is estimated in every bench, and the track-and-hold's gain rests on
+  the estimated load of its dummy inverters and of track_b.
+- The ``wakeup`` and ``enable`` benches hold schematic blocks only, so the extracted wiring of
+  vbn, track and strobe across the slices is not in their figures. The wake-up bench runs clk
+  from 30 ns before en rises and raises en at four phases of clk.
+- The clear of the clock generator was not run with a clk slower than 10 MHz while en is low,
+  which the power-down section rules out.
 - The mismatch draws of the ``offset`` and ``model`` benches follow the order of the devices in
-  each deck, so the devices added for the power-down and the clamps changed every draw. The
-  offset and model figures above moved within the spread of their sample sizes (the design
-  failure notes give the preamplifier draws as an example).
+  each deck, so the devices added since the last figures (the clear, the dummy inverters of the
+  track-and-hold) changed every draw. The offset and model figures above moved within the
+  spread of their sample sizes.
