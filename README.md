@@ -212,7 +212,7 @@ the settings that were tried and not taken.
 
 | Folder | Contents |
 |---|---|
-| cells | one SPICE file per block, with the reason for each size beside the device; the clock generator's file also holds its clock path, which the model's block decks drive their blocks from |
+| cells | one SPICE file per block, with the reason for each size beside the device. The clock generator's file also holds its clock path, from which the model's block decks drive their blocks |
 | layout | one Magic script per drawn cell, their shared painting procedures, the batch driver and the picture script |
 | rtl | lace_encoder.sv and its build rules |
 | flow | the OpenROAD configuration, constraints, timing and power scripts, and the flow script |
