@@ -47,23 +47,27 @@ def pulses(time, signal, level):
     return [(start, end - start, high) for (start, high), (end, _) in zip(edges, edges[1:])]
 
 
+def edges(time, signal, level):
+    """Times of every crossing of level, rising or falling, in order."""
+    return np.sort(np.concatenate([traces.crossings(time, signal, level, rising=True),
+                                   traces.crossings(time, signal, level, rising=False)]))
+
+
 def first_event(run, level):
     """The first change of en, or the last clk edge before clk first stops, whichever comes first.
 
     clk counts as stopped where two edges lie more than STOP_SHARE of its first half periods apart."""
-    time, clock = run["time"], run["clk"]
-    edges = np.sort(np.concatenate([traces.crossings(time, clock, level, rising=True),
-                                    traces.crossings(time, clock, level, rising=False)]))
-    if len(edges) < 6:
+    time = run["time"]
+    clock_edges = edges(time, run["clk"], level)
+    if len(clock_edges) < 6:
         raise traces.TraceError("clk has fewer than three pulses")
-    gaps = np.diff(edges)
+    gaps = np.diff(clock_edges)
     half = float(np.median(gaps[:4]))
     stops = np.nonzero(gaps > STOP_SHARE * half)[0]
-    moments = [float(edges[stops[0]])] if len(stops) else [float(time[-1])]
-    en_edges = np.concatenate([traces.crossings(time, run["en"], level, rising=True),
-                               traces.crossings(time, run["en"], level, rising=False)])
+    moments = [float(clock_edges[stops[0]])] if len(stops) else [float(time[-1])]
+    en_edges = edges(time, run["en"], level)
     if len(en_edges):
-        moments.append(float(en_edges.min()))
+        moments.append(float(en_edges[0]))
     return min(moments)
 
 

@@ -115,14 +115,20 @@ def test_decks_begin_with_header_and_netlist(tmp_path, netlist, monkeypatch):
         assert ".tran 10n" in decks[name]
 
 
-def test_staircase_holds_each_level_at_its_clk_rise():
-    levels = [0.0, 0.0, 0.25, -0.0125, -0.0125, 0.5]
-    deck = thresholds.deck(thresholds.BENCHES / "fine.sp", "h", "n", levels)
+def sources_of(deck):
+    """Times and volts of the deck's two PWL input sources, by name."""
     sources = {}
     for name in ("vinp", "vinn"):
         text = re.search(rf"^{name} \S+ 0 pwl\((.*?)\)", deck, re.S | re.M)[1].replace("\n+", " ")
         words = text.split()
         sources[name] = (np.array([float(word[:-1]) * 1e-9 for word in words[0::2]]), np.array([float(word) for word in words[1::2]]))
+    return sources
+
+
+def test_staircase_holds_each_level_at_its_clk_rise():
+    levels = [0.0, 0.0, 0.25, -0.0125, -0.0125, 0.5]
+    deck = thresholds.deck(thresholds.BENCHES / "fine.sp", "h", "n", levels)
+    sources = sources_of(deck)
     rises = thresholds.FIRST_RISE + thresholds.PERIOD * np.arange(len(levels))
     for offset in (-2.5e-9, 0.0, 4.9e-9):
         positive = np.interp(rises + offset, *sources["vinp"])
@@ -295,12 +301,7 @@ def ideal_simulator(monkeypatch):
         folder = Path(folder)
         folder.mkdir(parents=True, exist_ok=True)
         decks[folder.name] = deck
-        sources = {}
-        for name in ("vinp", "vinn"):
-            text = re.search(rf"^{name} \S+ 0 pwl\((.*?)\)", deck, re.S | re.M)[1].replace("\n+", " ")
-            words = text.split()
-            sources[name] = (np.array([float(word[:-1]) * 1e-9 for word in words[0::2]]),
-                             np.array([float(word) for word in words[1::2]]))
+        sources = sources_of(deck)
         stop = float(re.search(r"^\.tran \S+ (\S+)n", deck, re.M)[1]) * 1e-9
         rises = thresholds.FIRST_RISE + thresholds.PERIOD * np.arange(int(stop / thresholds.PERIOD))
         levels = np.interp(rises, *sources["vinp"]) - np.interp(rises, *sources["vinn"])
