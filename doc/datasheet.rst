@@ -373,7 +373,7 @@ the figure has none.
      - 6 mV
      - ``offset``, schematic
    * - Kickback, peak at a ladder tap
-     - tt, ss, ff
+     - tt, ss, ff, full-scale steps both ways
      - 3.33 mV (ss)
      -
      - 4.63 mV (ff, tap 11)

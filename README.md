@@ -67,7 +67,7 @@ runs at the same corner, with 40 mismatch draws a block, and draws 10,000 instan
 | codes_corners | 0 missing codes | 0 at each corner | tt, ss, ff | extracted slice |
 | decision_time | 2.5 ns | 1.01 ns worst (0.37 ns best) | ss at 85 C, of every corner at -40 and 85 C | extracted slice |
 | offset_sigma | 6 mV | 3.55 mV at -40 C, 3.77 mV at 85 C | tt, 1.62 V, 30 samples each | schematic |
-| kickback | 12 mV | 4.63 mV at tap 11 (3.36 at tt, 3.33 at ss) | ff | extracted slice |
+| kickback | 12 mV | 4.63 mV at tap 11 (3.36 at tt, 3.33 at ss) | ff, full-scale steps both ways | extracted slice |
 | power | 5 mW | 3.31 mW | tt, 1.8 V, 100 MS/s | extracted slice |
 | dnl_yield | at least 99% | 100% at each corner | tt, ss, ff at 1.62 V | model |
 | model_agreement | 0.2 LSB | 0.0096 LSB | tt | model against extracted slice |
